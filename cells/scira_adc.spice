@@ -1,0 +1,104 @@
+* SCIRA top level: core, arrays, drivers and conversion control
+
+.subckt scira_adc VDDA VDDD VSS VREF VINP VINN CLK RST_N MODE8 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DMODE DVALID
+
+* core
+xcore VINP VINN TOPP TOPN SAMPLE CLKC SEL8 OUTP OUTN VDDA VSS scira_core
+
+* arrays
+xdacp TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VREF VSS scira_cdac
+xdacn TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREF VSS scira_cdac
+
+* bottom-plate drivers, scaled with the bit weight down to a unit inverter
+xdrvp8 DRVP8 BP8 VREF VSS scira_driver m=8
+xdrvp7 DRVP7 BP7 VREF VSS scira_driver m=4
+xdrvp6 DRVP6 BP6 VREF VSS scira_driver m=2
+xdrvp5 DRVP5 BP5 VREF VSS scira_driver m=1
+xdrvp4 DRVP4 BP4 VREF VSS scira_driver m=1
+xdrvp3 DRVP3 BP3 VREF VSS scira_driver m=1
+xdrvp2 DRVP2 BP2 VREF VSS scira_driver m=1
+xdrvp1 DRVP1 BP1 VREF VSS scira_driver m=1
+xdrvp0 DRVP0 BP0 VREF VSS scira_driver m=1
+xdrvn8 DRVN8 BN8 VREF VSS scira_driver m=8
+xdrvn7 DRVN7 BN7 VREF VSS scira_driver m=4
+xdrvn6 DRVN6 BN6 VREF VSS scira_driver m=2
+xdrvn5 DRVN5 BN5 VREF VSS scira_driver m=1
+xdrvn4 DRVN4 BN4 VREF VSS scira_driver m=1
+xdrvn3 DRVN3 BN3 VREF VSS scira_driver m=1
+xdrvn2 DRVN2 BN2 VREF VSS scira_driver m=1
+xdrvn1 DRVN1 BN1 VREF VSS scira_driver m=1
+xdrvn0 DRVN0 BN0 VREF VSS scira_driver m=1
+
+* logic inputs through kit cells
+xbclk CLK VSS VSS VDDD VDDD clk_b sky130_fd_sc_hd__clkbuf_4
+xbrst RST_N VSS VSS VDDD VDDD rstn_b sky130_fd_sc_hd__buf_2
+xbmod MODE8 VSS VSS VDDD VDDD mode8_b sky130_fd_sc_hd__buf_2
+* equal loads on OUTP and OUTN
+xbop OUTP VSS VSS VDDD VDDD outp_b sky130_fd_sc_hd__buf_2
+xbon OUTN VSS VSS VDDD VDDD outn_b sky130_fd_sc_hd__buf_2
+
+* conversion control in co-simulation
+* The d_cosim model scira_ctrl_dut is declared by the testbench, which names the Icarus image.
+abin [clk_b rstn_b mode8_b outp_b outn_b] [clk_x rstn_x mode8_x outp_x outn_x] scira_bridge_in
+actl [clk_x rstn_x mode8_x outp_x outn_x] [sample_x clkc_x sel8_x dp8_x dp7_x dp6_x dp5_x dp4_x dp3_x dp2_x dp1_x dp0_x dn8_x dn7_x dn6_x dn5_x dn4_x dn3_x dn2_x dn1_x dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x dmode_x dvalid_x] scira_ctrl_dut
+about [sample_x clkc_x sel8_x dp8_x dp7_x dp6_x dp5_x dp4_x dp3_x dp2_x dp1_x dp0_x dn8_x dn7_x dn6_x dn5_x dn4_x dn3_x dn2_x dn1_x dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x dmode_x dvalid_x] [sample_d clkc_d sel8_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dmode_d dvalid_d] scira_bridge_out
+.model scira_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model scira_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* logic outputs through kit cells
+xbsam sample_d VSS VSS VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_4
+xbclc clkc_d VSS VSS VDDD VDDD CLKC sky130_fd_sc_hd__clkbuf_4
+xbsel sel8_d VSS VSS VDDD VDDD SEL8 sky130_fd_sc_hd__buf_2
+xbdp8 dp8_d VSS VSS VDDD VDDD DRVP8 sky130_fd_sc_hd__buf_2
+xbdp7 dp7_d VSS VSS VDDD VDDD DRVP7 sky130_fd_sc_hd__buf_2
+xbdp6 dp6_d VSS VSS VDDD VDDD DRVP6 sky130_fd_sc_hd__buf_2
+xbdp5 dp5_d VSS VSS VDDD VDDD DRVP5 sky130_fd_sc_hd__buf_2
+xbdp4 dp4_d VSS VSS VDDD VDDD DRVP4 sky130_fd_sc_hd__buf_2
+xbdp3 dp3_d VSS VSS VDDD VDDD DRVP3 sky130_fd_sc_hd__buf_2
+xbdp2 dp2_d VSS VSS VDDD VDDD DRVP2 sky130_fd_sc_hd__buf_2
+xbdp1 dp1_d VSS VSS VDDD VDDD DRVP1 sky130_fd_sc_hd__buf_2
+xbdp0 dp0_d VSS VSS VDDD VDDD DRVP0 sky130_fd_sc_hd__buf_2
+xbdn8 dn8_d VSS VSS VDDD VDDD DRVN8 sky130_fd_sc_hd__buf_2
+xbdn7 dn7_d VSS VSS VDDD VDDD DRVN7 sky130_fd_sc_hd__buf_2
+xbdn6 dn6_d VSS VSS VDDD VDDD DRVN6 sky130_fd_sc_hd__buf_2
+xbdn5 dn5_d VSS VSS VDDD VDDD DRVN5 sky130_fd_sc_hd__buf_2
+xbdn4 dn4_d VSS VSS VDDD VDDD DRVN4 sky130_fd_sc_hd__buf_2
+xbdn3 dn3_d VSS VSS VDDD VDDD DRVN3 sky130_fd_sc_hd__buf_2
+xbdn2 dn2_d VSS VSS VDDD VDDD DRVN2 sky130_fd_sc_hd__buf_2
+xbdn1 dn1_d VSS VSS VDDD VDDD DRVN1 sky130_fd_sc_hd__buf_2
+xbdn0 dn0_d VSS VSS VDDD VDDD DRVN0 sky130_fd_sc_hd__buf_2
+xbo9 dout9_d VSS VSS VDDD VDDD DOUT9 sky130_fd_sc_hd__buf_2
+xbo8 dout8_d VSS VSS VDDD VDDD DOUT8 sky130_fd_sc_hd__buf_2
+xbo7 dout7_d VSS VSS VDDD VDDD DOUT7 sky130_fd_sc_hd__buf_2
+xbo6 dout6_d VSS VSS VDDD VDDD DOUT6 sky130_fd_sc_hd__buf_2
+xbo5 dout5_d VSS VSS VDDD VDDD DOUT5 sky130_fd_sc_hd__buf_2
+xbo4 dout4_d VSS VSS VDDD VDDD DOUT4 sky130_fd_sc_hd__buf_2
+xbo3 dout3_d VSS VSS VDDD VDDD DOUT3 sky130_fd_sc_hd__buf_2
+xbo2 dout2_d VSS VSS VDDD VDDD DOUT2 sky130_fd_sc_hd__buf_2
+xbo1 dout1_d VSS VSS VDDD VDDD DOUT1 sky130_fd_sc_hd__buf_2
+xbo0 dout0_d VSS VSS VDDD VDDD DOUT0 sky130_fd_sc_hd__buf_2
+xbdm dmode_d VSS VSS VDDD VDDD DMODE sky130_fd_sc_hd__buf_2
+xbdv dvalid_d VSS VSS VDDD VDDD DVALID sky130_fd_sc_hd__buf_2
+
+* estimated wire loads: 60 to 120 um of met1/met2 from the logic to each driver
+cwdp8 DRVP8 VSS 8f
+cwdp7 DRVP7 VSS 8f
+cwdp6 DRVP6 VSS 8f
+cwdp5 DRVP5 VSS 8f
+cwdp4 DRVP4 VSS 8f
+cwdp3 DRVP3 VSS 8f
+cwdp2 DRVP2 VSS 8f
+cwdp1 DRVP1 VSS 8f
+cwdp0 DRVP0 VSS 8f
+cwdn8 DRVN8 VSS 8f
+cwdn7 DRVN7 VSS 8f
+cwdn6 DRVN6 VSS 8f
+cwdn5 DRVN5 VSS 8f
+cwdn4 DRVN4 VSS 8f
+cwdn3 DRVN3 VSS 8f
+cwdn2 DRVN2 VSS 8f
+cwdn1 DRVN1 VSS 8f
+cwdn0 DRVN0 VSS 8f
+cwop OUTP VSS 5f
+cwon OUTN VSS 5f
+.ends scira_adc

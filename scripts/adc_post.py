@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Codes of the whole-ADC benches."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from endpoint import TransferError, endpoint_fit, transfer_faults  # noqa: E402
+
+BITS = {0: 10, 1: 8}
+FULL_SCALE_V = 2.4
+OVERRANGE_V = FULL_SCALE_V / 2
+# Comparator offset at 4.6 sigma of each pair, as budgeted against the range.
+OFFSET_BOUND_V = {10: 0.023, 8: 0.046}
+COLUMNS = ["time", "vin", "tag", "vddd", "sample", "clkc", "dvalid", "dmode", "topp", "topn"] + [
+    f"dout{i}" for i in range(9, -1, -1)
+]
+
+
+class BenchDataError(RuntimeError):
+    """Raised when the bench's record cannot be read."""
+
+
+def load_record(path):
+    """Read the wrdata table that the deck wrote, one named column each."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing: the simulation wrote no record")
+    with path.open() as handle:
+        header = handle.readline().split()
+    if len(header) != len(COLUMNS):
+        raise BenchDataError(f"{path}: expected {len(COLUMNS)} columns, found {len(header)}")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as err:
+        raise BenchDataError(f"{path}: unreadable number ({err})") from err
+    if table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
+        raise BenchDataError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not np.all(np.isfinite(table)):
+        raise BenchDataError(f"{path}: the record holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchDataError(f"{path}: time does not increase")
+    return dict(zip(COLUMNS, table.T))
+
+
+def edges(time, signal, threshold, rising):
+    """Times at which a signal crosses the threshold in one direction."""
+    above = signal > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
+
+
+def conversions(record):
+    """One entry per finished conversion: level, tag, mode, code, residue."""
+    time = record["time"]
+    half = 0.5 * record["vddd"]
+    threshold = float(np.median(half[len(half) // 2:]))
+    sample_falls = edges(time, record["sample"], threshold, rising=False)
+    valid_rises = edges(time, record["dvalid"], threshold, rising=True)
+    clkc_rises = edges(time, record["clkc"], threshold, rising=True)
+    period = np.median(np.diff(clkc_rises)) if clkc_rises.size > 1 else 50e-9
+    found = []
+    for rise in valid_rises:
+        before = sample_falls[sample_falls < rise]
+        strobe = rise + 0.4 * period
+        if before.size == 0 or strobe > time[-1]:
+            continue
+        taken = before[-1]
+        bits = [np.interp(strobe, time, record[f"dout{i}"]) > threshold for i in range(9, -1, -1)]
+        mode = int(np.interp(strobe, time, record["dmode"]) > threshold)
+        code = int("".join("1" if b else "0" for b in bits), 2)
+        if mode == 1:
+            code >>= 2
+        last = clkc_rises[(clkc_rises > taken) & (clkc_rises < rise)]
+        residue = np.nan
+        if last.size:
+            at = last[-1]
+            residue = np.interp(at, time, record["topp"]) - np.interp(at, time, record["topn"])
+        found.append(
+            {
+                "vin": float(np.interp(taken, time, record["vin"])),
+                "tag": int(round(float(np.interp(taken, time, record["tag"])))),
+                "mode": mode,
+                "code": code,
+                "residue": float(residue),
+            }
+        )
+    return found
+
+
+def report_static(found):
+    """Figures of the static bench, 10-bit mode."""
+    points = [c for c in found if c["tag"] == 1]
+    if len(points) != 8:
+        raise BenchDataError(f"expected 8 tagged conversions, found {len(points)}")
+    if any(c["mode"] != 0 for c in points):
+        raise BenchDataError("a static conversion came out in 8-bit mode")
+    levels = [c["vin"] for c in points]
+    codes = [c["code"] for c in points]
+    for c in points:
+        print(f"level {c['vin']:+.4f} V: code {c['code']}")
+    _, _, error = endpoint_fit(levels, codes)
+    ends = [codes[int(np.argmin(levels))], codes[int(np.argmax(levels))]]
+    faults = transfer_faults(levels, codes, 10, OFFSET_BOUND_V[10])
+    for fault in faults:
+        print(f"transfer fault: {fault}")
+    residue = points[-1]["residue"]
+    if not np.isfinite(residue):
+        raise BenchDataError("no decision found in the last conversion")
+    print(f"error_lsb = {error:.3f}")
+    print(f"end_clipped = {sum(1 for c in ends if c in (0, 1023))}")
+    print(f"transfer_faults = {len(faults)}")
+    print(f"residue_mv = {residue * 1e3:.4f}")
+
+
+def report_function(found):
+    """Figures of the function bench, both modes and the over-range levels."""
+    regular = [c for c in found if c["tag"] in (1, 2) and abs(c["vin"]) < OVERRANGE_V]
+    over = [c for c in found if c["tag"] in (1, 2) and abs(c["vin"]) >= OVERRANGE_V]
+    mode_errors = sum(1 for c in found if c["tag"] in (1, 2) and c["mode"] != c["tag"] - 1)
+    for c in found:
+        if c["tag"]:
+            print(f"level {c['vin']:+.4f} V, mode {BITS[c['mode']]}-bit: code {c['code']}")
+    worst = 0.0
+    faults = 0
+    for mode, bits in BITS.items():
+        points = [c for c in regular if c["mode"] == mode]
+        if len(points) < 4:
+            raise BenchDataError(f"{bits}-bit mode has {len(points)} conversions, at least 4 are needed")
+        levels = [c["vin"] for c in points]
+        codes = [c["code"] for c in points]
+        _, _, error = endpoint_fit(levels, codes)
+        worst = max(worst, error)
+        for fault in transfer_faults(levels, codes, bits, OFFSET_BOUND_V[bits]):
+            print(f"transfer fault, {bits}-bit: {fault}")
+            faults += 1
+    if len(over) != 2:
+        raise BenchDataError(f"expected 2 over-range conversions, found {len(over)}")
+    over_errors = 0
+    for c in over:
+        want = (2 ** BITS[c["mode"]] - 1) if c["vin"] > 0 else 0
+        if c["code"] != want:
+            print(f"over-range level {c['vin']:+.4f} V gave {c['code']}, not {want}")
+            over_errors += 1
+    print(f"error_lsb = {worst:.3f}")
+    print(f"transfer_faults = {faults}")
+    print(f"mode_errors = {mode_errors}")
+    print(f"overrange_errors = {over_errors}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["static", "function"])
+    parser.add_argument("--record", help="wrdata table (default: adc.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    record_path = Path(args.record) if args.record else folder / "adc.txt"
+    try:
+        found = conversions(load_record(record_path))
+        print(f"{len(found)} conversions read from {record_path}")
+        if args.bench == "static":
+            report_static(found)
+        else:
+            report_function(found)
+    except (BenchDataError, TransferError) as err:
+        print(f"adc_post: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

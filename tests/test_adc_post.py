@@ -1,0 +1,189 @@
+"""Whole-ADC bench post-processing tests."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import adc_post  # noqa: E402
+
+VDD = 1.8
+PERIOD = 50e-9
+STATIC_LEVELS = np.linspace(-1.14, 1.14, 8)
+
+
+def ideal_code(vin, bits):
+    full = 2 ** bits
+    return int(np.clip(np.floor(vin * full / 2.4 + full / 2), 0, full - 1))
+
+
+def synthetic_record(plan, step=1e-9, converter=ideal_code):
+    """Build the deck's table for a list of (vin, tag, mode) conversions.
+
+    The input is changed right after SAMPLE falls, as in the benches, so a
+    reader that takes the level at the wrong edge gets the next level.
+    """
+    cycles = [20 if mode == 0 else 10 for _, _, mode in plan]
+    length = (sum(cycles) + 4) * PERIOD
+    time = np.arange(0.0, length, step)
+    rec = {name: np.zeros_like(time) for name in adc_post.COLUMNS}
+    rec["time"] = time
+    rec["vddd"][:] = VDD
+    start = PERIOD
+    previous = None
+    for index, ((vin, tag, mode), count) in enumerate(zip(plan, cycles)):
+        track = 9.5 if mode == 0 else 1.5
+        fall = start + track * PERIOD
+        after = plan[index + 1][0] if index + 1 < len(plan) else vin
+        after_tag = plan[index + 1][1] if index + 1 < len(plan) else tag
+        window = (time >= start) & (time < start + count * PERIOD)
+        rec["vin"][window & (time < fall + 5e-9)] = vin
+        rec["vin"][window & (time >= fall + 5e-9)] = after
+        rec["tag"][window & (time < fall + 5e-9)] = tag
+        rec["tag"][window & (time >= fall + 5e-9)] = after_tag
+        rec["sample"][window & (time < fall)] = VDD
+        for decision in range(10 if mode == 0 else 8):
+            edge = fall + (0.5 + decision) * PERIOD
+            rec["clkc"][(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+        rec["topp"][window] = 0.3 + 0.001 * index
+        rec["topn"][window] = 0.3
+        if previous is not None:
+            rec["dvalid"][(time >= start) & (time < start + PERIOD)] = VDD
+        previous = (converter(vin, 10 if mode == 0 else 8), mode)
+        stop = start + count * PERIOD
+        code, was_mode = previous
+        held = (time >= stop) & (time < stop + (cycles[index + 1] if index + 1 < len(plan) else 4) * PERIOD)
+        word = code << 2 if was_mode == 1 else code
+        for bit in range(10):
+            if word >> bit & 1:
+                rec[f"dout{bit}"][held] = VDD
+        rec["dmode"][held] = VDD * was_mode
+        start = stop
+    rec["dvalid"][(time >= start) & (time < start + PERIOD)] = VDD
+    return rec
+
+
+def write_record(path, rec):
+    table = np.column_stack([rec[name] for name in adc_post.COLUMNS])
+    header = " ".join(adc_post.COLUMNS)
+    np.savetxt(path, table, header=header, comments="", fmt="%.9e")
+    return path
+
+
+def static_plan():
+    return [(0.0, 0, 0)] + [(v, 1, 0) for v in STATIC_LEVELS]
+
+
+def function_plan():
+    plan = [(0.0, 0, 0)]
+    plan += [(v, 1, 0) for v in (-1.0, -0.35, 0.35, 1.0)]
+    plan += [(v, 2, 1) for v in (-1.0, -0.35, 0.35, 1.0)]
+    plan += [(0.6, 1, 0), (1.26, 1, 0), (-1.26, 1, 0)]
+    return plan
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name.strip()] = float(value)
+    return found
+
+
+def test_codes_and_levels_come_from_the_right_edges():
+    found = adc_post.conversions(synthetic_record(static_plan()))
+    tagged = [c for c in found if c["tag"] == 1]
+    assert [round(c["vin"], 4) for c in tagged] == [round(v, 4) for v in STATIC_LEVELS]
+    assert [c["code"] for c in tagged] == [ideal_code(v, 10) for v in STATIC_LEVELS]
+
+
+def test_static_figures_of_an_ideal_converter(tmp_path, capsys):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan()))
+    assert adc_post.main(["static", "--record", str(path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["error_lsb"] <= 1.0
+    assert got["end_clipped"] == 0
+    assert got["transfer_faults"] == 0
+    assert got["residue_mv"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_static_error_reads_a_known_step(tmp_path, capsys):
+    def bent(vin, bits):
+        return ideal_code(vin, bits) + (3 if abs(vin - STATIC_LEVELS[5]) < 1e-6 else 0)
+
+    path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan(), converter=bent))
+    assert adc_post.main(["static", "--record", str(path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert 2.0 < got["error_lsb"] < 4.0
+
+
+def test_static_end_codes_at_the_rails_are_counted(tmp_path, capsys):
+    def saturated(vin, bits):
+        return 0 if vin < -1.0 else ideal_code(vin, bits)
+
+    path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan(), converter=saturated))
+    assert adc_post.main(["static", "--record", str(path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["end_clipped"] == 1
+    assert got["transfer_faults"] >= 1
+
+
+def test_function_figures_of_an_ideal_converter(tmp_path, capsys):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(function_plan()))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["error_lsb"] <= 1.0
+    assert got["transfer_faults"] == 0
+    assert got["mode_errors"] == 0
+    assert got["overrange_errors"] == 0
+
+
+def test_function_catches_a_stuck_eight_bit_mode(tmp_path, capsys):
+    def stuck(vin, bits):
+        return 0 if bits == 8 else ideal_code(vin, bits)
+
+    path = write_record(tmp_path / "adc.txt", synthetic_record(function_plan(), converter=stuck))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["transfer_faults"] >= 1
+
+
+def test_function_catches_a_wrapped_overrange(tmp_path, capsys):
+    def wraps(vin, bits):
+        full = 2 ** bits
+        return int(np.floor(vin * full / 2.4 + full / 2)) % full
+
+    path = write_record(tmp_path / "adc.txt", synthetic_record(function_plan(), converter=wraps))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["overrange_errors"] == 2
+
+
+def test_function_catches_a_wrong_mode_label(tmp_path, capsys):
+    plan = function_plan()
+    plan[5] = (plan[5][0], 1, 1)
+    path = write_record(tmp_path / "adc.txt", synthetic_record(plan))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["mode_errors"] == 1
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    assert adc_post.main(["static", "--record", str(tmp_path / "none.txt")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan()))
+    text = path.read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 3)
+    path.write_text("\n".join(text) + "\n")
+    assert adc_post.main(["static", "--record", str(path)]) == 1
+    assert "unreadable" in capsys.readouterr().err
+
+
+def test_short_static_run_fails(tmp_path, capsys):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan()[:5]))
+    assert adc_post.main(["static", "--record", str(path)]) == 1
+    assert "expected 8" in capsys.readouterr().err
