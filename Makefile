@@ -2,16 +2,18 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BUILD := build
 
 LEAVES := scira_bootstrap scira_comparator scira_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+COSIM := $(BUILD)/rtl/scira_ctrl.vvp
 
-.PHONY: all netlists check clean
+.PHONY: all views convert check test-scripts test-rtl signoff clean
 
-all: netlists
+all: views convert
 
-netlists: $(NETLISTS)
+views: $(NETLISTS) $(COSIM)
 
 # Netlist one xschem leaf as a subcircuit
 $(BUILD)/xschem/%.spice: cells/%.sch
@@ -20,6 +22,27 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
 	@test -s $@ || { echo "netlist of $* is empty, see $(BUILD)/xschem/$*.log"; exit 1; }
+
+# Compile the conversion control for ngspice's d_cosim
+$(COSIM): rtl/scira_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s scira_ctrl -o $@ rtl/scira_ctrl.sv \
+	  -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# Run one whole conversion at typical and print its codes
+convert: views
+	signoff sim signoff/scira.toml convert --corner tt
+
+check: test-scripts test-rtl signoff
+
+test-scripts:
+	python3 -m pytest -q tests
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+signoff: views
+	signoff run signoff/scira.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -157,9 +157,22 @@ def report_function(found):
     print(f"overrange_errors = {over_errors}")
 
 
+def report_codes(found):
+    """Each counted conversion beside the ideal code of its level."""
+    counted = [c for c in found if c["tag"]]
+    if not counted:
+        raise BenchDataError("no counted conversion finished")
+    for c in counted:
+        bits = BITS[c["mode"]]
+        full = 2 ** bits
+        ideal = min(max(int(np.floor(c["vin"] * full / FULL_SCALE_V + full / 2)), 0), full - 1)
+        print(f"level {c['vin']:+.4f} V, {bits}-bit: code {c['code']} (ideal {ideal})")
+    print(f"conversions = {len(counted)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["static", "function"])
+    parser.add_argument("bench", choices=["static", "function", "codes"])
     parser.add_argument("--record", help="wrdata table (default: adc.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -167,10 +180,8 @@ def main(argv=None):
     try:
         found = conversions(load_record(record_path))
         print(f"{len(found)} conversions read from {record_path}")
-        if args.bench == "static":
-            report_static(found)
-        else:
-            report_function(found)
+        report = {"static": report_static, "function": report_function, "codes": report_codes}
+        report[args.bench](found)
     except (BenchDataError, TransferError) as err:
         print(f"adc_post: {err}", file=sys.stderr)
         return 1

@@ -187,3 +187,13 @@ def test_short_static_run_fails(tmp_path, capsys):
     path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan()[:5]))
     assert adc_post.main(["static", "--record", str(path)]) == 1
     assert "expected 8" in capsys.readouterr().err
+
+
+def test_codes_listing_names_each_counted_conversion(tmp_path, capsys):
+    plan = [(0.0, 0, 0), (0.5, 1, 0), (-0.5, 2, 1)]
+    path = write_record(tmp_path / "adc.txt", synthetic_record(plan))
+    assert adc_post.main(["codes", "--record", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert f"code {ideal_code(0.5, 10)} (ideal {ideal_code(0.5, 10)})" in out
+    assert f"8-bit: code {ideal_code(-0.5, 8)}" in out
+    assert figures(out)["conversions"] == 2

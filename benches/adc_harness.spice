@@ -1,0 +1,45 @@
+* SCIRA whole-ADC test harness
+
+* supplies through 1 ohm, reference through 10 ohm, all ramping from 0 V
+vdda vdda_src 0 pwl(0 0 200n {vdd})
+rdda vdda_src vdda 1
+vddd vddd_src 0 pwl(0 0 200n {vdd})
+rddd vddd_src vddd 1
+vref vref_src 0 pwl(0 0 200n {vref})
+rref vref_src vref 10
+
+* bench logic supply for the driving cells
+vbench vbench 0 pwl(0 0 200n {vdd})
+
+* 20 MHz clock through a kit inverter, rising edges at 50 ns multiples
+vclk clk_src 0 pulse({vdd} 0 -0.5n 1n 1n 24n 50n)
+xclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
+
+* reset and mode pins through kit cells
+xrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+xmode mode_src 0 0 vbench vbench mode8 sky130_fd_sc_hd__buf_2
+
+* column buffer model on each input
+rinp inp_src vinp 2k
+cinp vinp 0 1p
+rinn inn_src vinn 2k
+cinn vinn 0 1p
+
+* device under test with 5 fF output loads
+xdut vdda vddd 0 vref vinp vinn clk rst_n mode8
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dmode dvalid scira_adc
+cl9 dout9 0 5f
+cl8 dout8 0 5f
+cl7 dout7 0 5f
+cl6 dout6 0 5f
+cl5 dout5 0 5f
+cl4 dout4 0 5f
+cl3 dout3 0 5f
+cl2 dout2 0 5f
+cl1 dout1 0 5f
+cl0 dout0 0 5f
+cldm dmode 0 5f
+cldv dvalid 0 5f
+
+* conversion control from the RTL in Icarus
+.model scira_ctrl_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scira_ctrl.vvp"] delay=100p
