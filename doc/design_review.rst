@@ -1,0 +1,112 @@
+SCIRA design review
+===================
+
+The plan was reviewed before any circuit was designed, by reading and
+arithmetic against the specification and the locked limits. A second reading
+of the plan added R11 and R12. Each finding below gives the failing case, its
+severity, the fix and the test or run that covers it. "Covered" means that the
+named test or run exists and runs in CI now; "waits" names the part that is
+still to be built, and the row stays in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - The model had no top-plate attenuation. With 3% parasitic the +95%
+       static level reads 1013 on transistors and 998 in the model.
+     - high
+     - The model takes each array's attenuation, the held-sample gain and
+       pedestal and the comparator's offset against common mode from block
+       simulations at the same corner.
+     - model_agreement at every corner. Waits for the model.
+   * - R2
+     - 8-bit mode moved only bits 8 to 3, so its eighth decision repeated the
+       seventh and the mode had seven effective bits.
+     - high
+     - Bits 8 to 2 move in 8-bit mode. Bits 1, 0 and the dummy stay at VREF.
+     - Covered: the directed RTL test checks seven moves ending at bit 2 in
+       every 8-bit conversion, and the function bench fits the 8-bit codes
+       (function_tt, function_transfer). sndr_8b waits for the model.
+   * - R3
+     - Comparator offset was not budgeted against the range. A -30 mV offset
+       clips the end level and the fitted error reaches 1.7 to 2.7 LSB.
+     - high
+     - 10-bit pair offset sigma at most 5 mV (W x L at least 2.7 um2 each),
+       counted with the parasitic inside 23 mV.
+     - Covered: static_error_mismatch (8 samples) and static_end_codes, which
+       fails if an end level reads 0 or 1023. The 200-sample offset run
+       outside CI is not built yet.
+   * - R4
+     - The decision was captured on the edge that resets the comparator, so
+       at ff every decision could read low.
+     - medium
+     - An SR latch inside the comparator holds the decision through reset,
+       with equal loads on OUTP and OUTN. CLKC comes from a clock-gating cell.
+     - Covered: comparator_hold counts latched outputs that do not hold
+       through reset. The function row runs the whole ADC at fast_hot.
+   * - R5
+     - The logic's power budget was below its own flip-flops' clock energy.
+     - medium
+     - Clock gating on the SAR and output registers, and a budget per
+       conversion from the Liberty figures.
+     - The RTL has seven clock-gating cells. power_10b, energy_ratio_8b and
+       power_8b wait for the routed netlist.
+   * - R6
+     - The bottom plates returned to VREF on the edge that starts tracking, so
+       a boosted gate faced a top plate near 0 V.
+     - medium
+     - The falling edge that registers the last decision clears every DP and
+       DN, and SAMPLE rises at the next rising edge.
+     - Covered: the directed RTL test checks that DP and DN are all 0 at each
+       rising edge of SAMPLE. The sampler bench prints each device's largest
+       terminal voltages.
+   * - R7
+     - A rule of 1.95 V between any two terminals could not be met by a
+       boosted gate over a grounded body.
+     - medium
+     - abs(Vgs), abs(Vgd) and abs(Vds) at most 1.95 V, Vbs inside the model's
+       range, gate-to-bulk on the boosted gates only while on.
+     - Covered: the sampler bench's per-device maxima.
+   * - R8
+     - The mode register had no reset, and a code did not say its mode.
+     - medium
+     - The mode register resets to 0 and loads at each conversion start.
+       DMODE is registered with DOUT.
+     - Covered: the directed RTL test powers up with MODE8 at 0 and at 1 and
+       toggles MODE8 at every cycle offset. The function bench labels codes
+       by DMODE (function_modes). logic_reset waits for the logic bench.
+   * - R9
+     - The drawn core had no configuration of kind analog, so a layout error
+       could land with CI green.
+     - medium
+     - signoff/scira_core.toml of kind analog with DRC, LVS and extraction.
+     - Waits for the drawn core.
+   * - R10
+     - The comparator bench stopped at 0.05 V common mode, above the last
+       decisions.
+     - medium
+     - The comparator bench also runs at 0.02 V.
+     - Covered: comparator_delay at 0.6, 0.3 and 0.02 V.
+   * - R11
+     - 8-bit mode stuck at one code passes every row, because the endpoint
+       fit removes any gain. A reversed or halved transfer passes too.
+     - high
+     - The static and function post steps check each mode's fitted slope
+       (within 10% of ideal), its offset (within 23 mV in 10-bit and 46 mV in
+       8-bit mode) and that no regular level reads an end code.
+     - Covered: static_transfer and function_transfer, and the post-step
+       tests with stuck, halved, doubled and reversed transfers.
+   * - R12
+     - Comparator offset that moves with common mode under mismatch is seen
+       by no row, since the static levels lie far from mid-scale.
+     - medium
+     - The offset is measured at 0.6, 0.3, 0.15 and 0.02 V common mode in
+       fixed-seed mismatch samples before layout.
+     - Covered: comparator_offset_shift, 8 samples at tt, limit 0.5 LSB. The
+       model's mismatched offset curve waits for the model.
