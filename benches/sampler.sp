@@ -47,19 +47,19 @@ ccp topp 0 30f
 ccn topn 0 30f
 
 * bottom-plate drivers
-xdp8 dp8 bp8 vref 0 scira_driver m=16
-xdp7 dp7 bp7 vref 0 scira_driver m=8
-xdp6 dp6 bp6 vref 0 scira_driver m=4
-xdp5 dp5 bp5 vref 0 scira_driver m=2
+xdp8 dp8 bp8 vref 0 scira_driver m=8
+xdp7 dp7 bp7 vref 0 scira_driver m=4
+xdp6 dp6 bp6 vref 0 scira_driver m=2
+xdp5 dp5 bp5 vref 0 scira_driver m=1
 xdp4 dp4 bp4 vref 0 scira_driver m=1
 xdp3 dp3 bp3 vref 0 scira_driver m=1
 xdp2 dp2 bp2 vref 0 scira_driver m=1
 xdp1 dp1 bp1 vref 0 scira_driver m=1
 xdp0 dp0 bp0 vref 0 scira_driver m=1
-xdn8 dn8 bn8 vref 0 scira_driver m=16
-xdn7 dn7 bn7 vref 0 scira_driver m=8
-xdn6 dn6 bn6 vref 0 scira_driver m=4
-xdn5 dn5 bn5 vref 0 scira_driver m=2
+xdn8 dn8 bn8 vref 0 scira_driver m=8
+xdn7 dn7 bn7 vref 0 scira_driver m=4
+xdn6 dn6 bn6 vref 0 scira_driver m=2
+xdn5 dn5 bn5 vref 0 scira_driver m=1
 xdn4 dn4 bn4 vref 0 scira_driver m=1
 xdn3 dn3 bn3 vref 0 scira_driver m=1
 xdn2 dn2 bn2 vref 0 scira_driver m=1
