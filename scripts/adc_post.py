@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from endpoint import TransferError, endpoint_fit, transfer_faults  # noqa: E402
+from records import RecordError, read_table  # noqa: E402
 
 BITS = {0: 10, 1: 8}
 FULL_SCALE_V = 2.4
@@ -21,29 +22,11 @@ COLUMNS = ["time", "vin", "tag", "vddd", "sample", "clkc", "dvalid", "dmode", "t
 ]
 
 
-class BenchDataError(RuntimeError):
-    """Raised when the bench's record cannot be read."""
-
-
 def load_record(path):
     """Read the wrdata table that the deck wrote, one named column each."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing: the simulation wrote no record")
-    with path.open() as handle:
-        header = handle.readline().split()
-    if len(header) != len(COLUMNS):
-        raise BenchDataError(f"{path}: expected {len(COLUMNS)} columns, found {len(header)}")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as err:
-        raise BenchDataError(f"{path}: unreadable number ({err})") from err
-    if table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
-        raise BenchDataError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
-    if not np.all(np.isfinite(table)):
-        raise BenchDataError(f"{path}: the record holds a value that is not finite")
+    table = read_table(path, len(COLUMNS), min_rows=10)
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchDataError(f"{path}: time does not increase")
+        raise RecordError(f"{path}: time does not increase")
     return dict(zip(COLUMNS, table.T))
 
 
@@ -101,9 +84,9 @@ def report_static(found):
     """Figures of the static bench, 10-bit mode."""
     points = [c for c in found if c["tag"] == 1]
     if len(points) != 8:
-        raise BenchDataError(f"expected 8 tagged conversions, found {len(points)}")
+        raise RecordError(f"expected 8 tagged conversions, found {len(points)}")
     if any(c["mode"] != 0 for c in points):
-        raise BenchDataError("a static conversion came out in 8-bit mode")
+        raise RecordError("a static conversion came out in 8-bit mode")
     levels = [c["vin"] for c in points]
     codes = [c["code"] for c in points]
     for c in points:
@@ -115,7 +98,7 @@ def report_static(found):
         print(f"transfer fault: {fault}")
     residue = points[-1]["residue"]
     if not np.isfinite(residue):
-        raise BenchDataError("no decision found in the last conversion")
+        raise RecordError("no decision found in the last conversion")
     print(f"error_lsb = {error:.3f}")
     print(f"end_clipped = {sum(1 for c in ends if c in (0, 1023))}")
     print(f"transfer_faults = {len(faults)}")
@@ -135,7 +118,7 @@ def report_function(found):
     for mode, bits in BITS.items():
         points = [c for c in regular if c["mode"] == mode]
         if len(points) < 4:
-            raise BenchDataError(f"{bits}-bit mode has {len(points)} conversions, at least 4 are needed")
+            raise RecordError(f"{bits}-bit mode has {len(points)} conversions, at least 4 are needed")
         levels = [c["vin"] for c in points]
         codes = [c["code"] for c in points]
         _, _, error = endpoint_fit(levels, codes)
@@ -144,7 +127,7 @@ def report_function(found):
             print(f"transfer fault, {bits}-bit: {fault}")
             faults += 1
     if len(over) != 2:
-        raise BenchDataError(f"expected 2 over-range conversions, found {len(over)}")
+        raise RecordError(f"expected 2 over-range conversions, found {len(over)}")
     over_errors = 0
     for c in over:
         want = (2 ** BITS[c["mode"]] - 1) if c["vin"] > 0 else 0
@@ -161,7 +144,7 @@ def report_codes(found):
     """Each counted conversion beside the ideal code of its level."""
     counted = [c for c in found if c["tag"]]
     if not counted:
-        raise BenchDataError("no counted conversion finished")
+        raise RecordError("no counted conversion finished")
     for c in counted:
         bits = BITS[c["mode"]]
         full = 2 ** bits
@@ -182,7 +165,7 @@ def main(argv=None):
         print(f"{len(found)} conversions read from {record_path}")
         report = {"static": report_static, "function": report_function, "codes": report_codes}
         report[args.bench](found)
-    except (BenchDataError, TransferError) as err:
+    except (RecordError, TransferError) as err:
         print(f"adc_post: {err}", file=sys.stderr)
         return 1
     return 0

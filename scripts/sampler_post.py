@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spectrum import SpectrumError, sfdr_db, signal_bin, power_spectrum, sndr_db  # noqa: E402
+from records import RecordError, read_table  # noqa: E402
+from spectrum import SpectrumError, power_spectrum, sfdr_db, signal_bin, sndr_db  # noqa: E402
 
 RECORD = "sampler_samples.txt"
 COLUMNS = ["sample_index", "diff_v"]
@@ -16,27 +17,9 @@ SAMPLES = 64
 CYCLES = 31
 
 
-class RecordError(RuntimeError):
-    """Raised when the deck's record is missing or cannot be read."""
-
-
 def load_samples(path):
     """Read the held differential samples that the deck wrote with wrdata."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing: the deck wrote no samples")
-    with path.open() as handle:
-        header = handle.readline().split()
-    if header != COLUMNS:
-        raise RecordError(f"{path}: header {header} is not {COLUMNS}")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as err:
-        raise RecordError(f"{path}: unreadable number ({err})") from err
-    if table.shape != (SAMPLES, len(COLUMNS)):
-        raise RecordError(f"{path}: expected {SAMPLES} rows of {len(COLUMNS)} columns, found {table.shape[0]} of {table.shape[1]}")
-    if not np.all(np.isfinite(table)):
-        raise RecordError(f"{path}: a sample is not finite")
+    table = read_table(path, COLUMNS, rows=SAMPLES)
     if not np.array_equal(table[:, 0], np.arange(SAMPLES)):
         raise RecordError(f"{path}: sample indices are not 0 to {SAMPLES - 1} in order")
     return table[:, 1]
