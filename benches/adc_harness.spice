@@ -11,8 +11,10 @@ rref vref_src vref 10
 * bench logic supply for the driving cells
 vbench vbench 0 pwl(0 0 200n {vdd})
 
-* 20 MHz clock through a kit inverter, rising edges at 50 ns multiples
-vclk clk_src 0 pulse({vdd} 0 -0.5n 1n 1n 24n 50n)
+* 20 MHz clock through a kit inverter, rising edges at 50 ns multiples from 250 ns
+* The clock starts once the supplies are up. Clock edges during the ramp at
+* slow_cold made ngspice reject a step behind the time Icarus had reached.
+vclk clk_src 0 pulse({vdd} 0 249.5n 1n 1n 24n 50n)
 xclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
 
 * reset and mode pins through kit cells
