@@ -1,0 +1,156 @@
+* comparator offset against common mode
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/xschem/scira_comparator.spice
+
+.param vdd=1.8 vref=1.2
+.param vcm=0.6
+* eight differential levels, lo+step to lo+8*step, split across the bottom plates
+.param lo=-36m step=8m
+
+* supplies from 0 V
+vsupa supa 0 pwl(0 0 20n {vdd})
+rsupa supa vdda 1
+vsupd supd 0 pwl(0 0 20n {vdd})
+rsupd supd vddd 1
+
+* clock through a kit inverter, CLKC rising every 50 ns
+vclk clkin 0 pulse({vdd} 0 49.5n 1n 1n 24n 50n)
+xclk clkin 0 0 vddd vddd clkc sky130_fd_sc_hd__inv_2
+
+* SEL8 low through a kit inverter
+xsel vddd 0 0 vddd vddd sel8 sky130_fd_sc_hd__inv_2
+
+* top plates, precharged to vcm through 1 kohm until 80 ns, then floating
+vcmsrc cmsrc 0 pwl(0 0 20n {vcm})
+rpre_p cmsrc prep 1k
+rpre_n cmsrc pren 1k
+spre_p prep inp prectl 0 swpre
+spre_n pren inn prectl 0 swpre
+vprectl prectl 0 pwl(0 1 80n 1 81n 0)
+.model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e15
+ctop_p inp botp 2.8p
+ctop_n inn botn 2.8p
+
+* bottom plates step in each reset half before the decisions at 100 ns to 450 ns
+vbot_p botsp 0 pwl(0 0 85n 0 86n {(lo+1*step)/2} 135n {(lo+1*step)/2} 136n {(lo+2*step)/2}
++ 185n {(lo+2*step)/2} 186n {(lo+3*step)/2} 235n {(lo+3*step)/2} 236n {(lo+4*step)/2}
++ 285n {(lo+4*step)/2} 286n {(lo+5*step)/2} 335n {(lo+5*step)/2} 336n {(lo+6*step)/2}
++ 385n {(lo+6*step)/2} 386n {(lo+7*step)/2} 435n {(lo+7*step)/2} 436n {(lo+8*step)/2})
+vbot_n botsn 0 pwl(0 0 85n 0 86n {-(lo+1*step)/2} 135n {-(lo+1*step)/2} 136n {-(lo+2*step)/2}
++ 185n {-(lo+2*step)/2} 186n {-(lo+3*step)/2} 235n {-(lo+3*step)/2} 236n {-(lo+4*step)/2}
++ 285n {-(lo+4*step)/2} 286n {-(lo+5*step)/2} 335n {-(lo+5*step)/2} 336n {-(lo+6*step)/2}
++ 385n {-(lo+6*step)/2} 386n {-(lo+7*step)/2} 435n {-(lo+7*step)/2} 436n {-(lo+8*step)/2})
+rbot_p botsp botp 10
+rbot_n botsn botn 10
+
+xdut inp inn clkc sel8 outp outn vdda 0 scira_comparator
+
+* a kit buffer and 5 fF of wire on each output
+xldp outp 0 0 vddd vddd ldp sky130_fd_sc_hd__buf_2
+xldn outn 0 0 vddd vddd ldn sky130_fd_sc_hd__buf_2
+cwp outp 0 5f
+cwn outn 0 5f
+
+.options reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear
+
+.control
+set num_threads=1
+save v(clkc) v(outp) v(inp) v(inn) v(vdda)
+
+let cms = vector(4)
+let cms[0] = 0.6
+let cms[1] = 0.3
+let cms[2] = 0.15
+let cms[3] = 0.02
+let offsets = vector(4)
+let failed = 0
+let levels = vector(8)
+
+let run = 0
+while run < 4
+  let cm = cms[run]
+  let lo = -36e-3
+  let step = 8e-3
+  let low = -36e-3
+  let high = 36e-3
+
+  * Three rounds of eight levels narrow the interval to about 0.1 mV.
+  let round = 0
+  while round < 3
+    alterparam vcm=$&cm
+    alterparam lo=$&lo
+    alterparam step=$&step
+    reset
+    tran 50p 500n 0 50p
+    let supply = 0
+    meas tran supply find v(vdda) at=90n
+    if supply < 1
+      let failed = failed + 1
+    end
+    let half = supply / 2
+
+    * read each level on the top plates and count the low decisions
+    let lows = 0
+    let i = 0
+    while i < 8
+      let tfrom = 95n + 50n * i
+      let tc = -1
+      meas tran tc when v(clkc)=$&half rise=1 td=$&tfrom
+      if tc < 0
+        let failed = failed + 1
+      end
+      let tod = tc - 0.5n
+      let tq = tc + 20n
+      meas tran vtp find v(inp) at=$&tod
+      meas tran vtn find v(inn) at=$&tod
+      meas tran q find v(outp) at=$&tq
+      let levels[i] = vtp - vtn
+      if q < half
+        let lows = lows + 1
+      end
+      let i = i + 1
+    end
+
+    * fit the top-plate levels to the bottom-plate steps, then place the next
+    * staircase inside the interval between the last low and the first high decision
+    let gain = (levels[7] - levels[0]) / (7 * step)
+    let shift = levels[0] - gain * (lo + step)
+    if lows = 0
+      let high = levels[0]
+    else
+      if lows = 8
+        let low = levels[7]
+      else
+        let low = levels[lows - 1]
+        let high = levels[lows]
+      end
+    end
+    let lo = (low - shift) / gain
+    let step = (high - low) / 9 / gain
+    echo common mode $&cm V, round $&round: $&lows low, offset between $&low and $&high V
+    let round = round + 1
+  end
+  if low < -35e-3
+    let failed = failed + 1
+  end
+  if high > 35e-3
+    let failed = failed + 1
+  end
+  let offsets[run] = (low + high) / 2
+  let run = run + 1
+end
+
+let offset_0p6_mv = offsets[0] * 1e3
+let offset_0p3_mv = offsets[1] * 1e3
+let offset_0p15_mv = offsets[2] * 1e3
+let offset_0p02_mv = offsets[3] * 1e3
+let shift_lsb = (vecmax(offsets) - vecmin(offsets)) / 2.34e-3
+echo offset_0p6_mv = $&offset_0p6_mv
+echo offset_0p3_mv = $&offset_0p3_mv
+echo offset_0p15_mv = $&offset_0p15_mv
+echo offset_0p02_mv = $&offset_0p02_mv
+echo shift_lsb = $&shift_lsb
+echo search_failures = $&failed
+.endc
+.end
