@@ -32,6 +32,7 @@ $(COSIM): rtl/scira_ctrl.sv
 # Run one whole conversion at typical and print its codes
 convert: views
 	signoff sim signoff/scira.toml convert --corner tt
+	@grep -h "code" $(BUILD)/signoff/scira.sim.convert/spec/convert/tt/post.log
 
 check: test-scripts test-rtl signoff
 

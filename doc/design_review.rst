@@ -101,7 +101,8 @@ still to be built, and the row stays in signoff/pending until then.
        (within 10% of ideal), its offset (within 23 mV in 10-bit and 46 mV in
        8-bit mode) and that no regular level reads an end code.
      - Covered: static_transfer and function_transfer, and the post-step
-       tests with stuck, halved, doubled and reversed transfers.
+       tests with stuck, halved, doubled and reversed transfers. The case
+       held for the plan, whose rows alone could not see it.
    * - R12
      - Comparator offset that moves with common mode under mismatch is seen
        by no row, since the static levels lie far from mid-scale.
@@ -109,4 +110,6 @@ still to be built, and the row stays in signoff/pending until then.
      - The offset is measured at 0.6, 0.3, 0.15 and 0.02 V common mode in
        fixed-seed mismatch samples before layout.
      - Covered: comparator_offset_shift, 8 samples at tt, limit 0.5 LSB. The
-       model's mismatched offset curve waits for the model.
+       case held for the first comparator cut (up to 8.8 LSB), and the
+       comparator was redesigned (see the design failures). The model's
+       mismatched offset curve waits for the model.

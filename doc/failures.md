@@ -28,3 +28,19 @@ The function bench at slow_cold printed "time reversal in Icarus Shim VPI" once 
 - pfet_01v8_hvt at 0.42/0.5 um fails at ss and 0.55/0.5 um gives NaN at ff, which stopped the operating point. Fix: every geometry was checked at the three corners and those two are not used.
 - A weak long-channel inverter in the delay stage over- and undershot by 0.07 to 0.1 V. Fix: a long-channel pass gate into a MIM capacitor.
 - The charger's Vgs reached 2.09 V on the first cycle after power-up. Fix: a smaller pump capacitor and an LVT charger.
+
+## Comparator offset moved with common mode
+An early comparator cut, run in 8 mismatch samples at tt, moved its offset by 0.71 to 8.76 LSB between 0.6 V and 20 mV common mode (offset at 20 mV up to 27 mV), and two of eight static mismatch samples missed the 1.5 LSB row. Cause: PMOS-only isolation switches held the pair's drains about one threshold above the latch nodes, so the pair entered triode at low common mode, and with L = 0.15 um the pair's intrinsic gain of about 8 let latch mismatch reach the input. Fix: transmission-gate isolation, a regular-Vt pair at L = 0.17 um with its body on VDDA, and larger LVT latch PMOS devices. The shift is now 0.0001 to 0.335 LSB in the same 8 samples.
+
+## Comparator, other failures
+- A regular PMOS pair has a threshold of about 1 V at -40 C, so with L of 0.25 um or more it starved at 0.6 V common mode at slow_cold (8 to 13 ns). An LVT pair fixed the headroom but left no room for the latch at 20 mV. Fix: the regular pair at L = 0.17 um with its body on VDDA.
+- A strong tail made slow_cold fast but doubled the offset shift, and a weak one did the reverse. Fix: an LVT tail of 1.2/0.5 um.
+- Regular-Vt isolation gates dropped about 0.35 V mid-swing at slow_cold. Fix: LVT devices.
+- A skewed output inverter with a threshold near 1 V added about 1 ns at slow_cold. Fix: balanced inverters, with the hold margin checked at 1 uV input.
+- nfet_01v8_lvt at L = 0.15 um with 2 um fingers fails the BSIM4 parameter check at ff, which stopped every fast_hot run. Fix: L = 0.18 um.
+- The offset search lost its bound when every decision came out the same way. Fix: the staircase keeps both bounds.
+- A control variable named `e` clashed with ngspice's constant, so a failed run printed 2.718 pJ. Fix: renamed, and a failed measurement now raises `missed_measurements`.
+- The 0.5 mV bottom-plate step reached the top plates as 497 uV at fast_hot. Fix: the bench's step is 0.255 mV per side.
+
+## Open: first sample after reset at slow_cold
+In a design run of the sampler bench at slow_cold, outside CI, the first held sample after power-up was 49 mV off, while every later sample and every sample at tt and fast_hot was within 1.6 mV. Cause: during reset SAMPLE stays low, so the switch's boost capacitor charges only to VDDA minus a threshold (0.94 V) until the pump has run one SAMPLE cycle. Not fixed yet. The benches do not count the first conversion after reset, and the README tells the user to discard it. A fix would pulse SAMPLE once during reset or let the pump run from CLK.

@@ -1,0 +1,87 @@
+# SCIRA
+
+SCIRA is a differential 10-bit successive-approximation ADC on SKY130 for the column-group readout of a CMOS image sensor. The MODE8 pin selects 10 bits at 1 MS/s for low-light frames or 8 bits at 2 MS/s for fast preview. In 8-bit mode the conversion stops after eight decisions and the comparator switches to a smaller input pair, so the energy per conversion falls with resolution. Full scale is 2.4 V peak-to-peak differential around a 0.6 V common mode, with a 1.2 V reference from outside.
+
+The input is sampled on the top plates of two binary MIM arrays through bootstrapped NMOS switches. The arrays then switch monotonically, so the comparator's common mode falls from 0.6 V to about 20 mV during a conversion, and a StrongARM comparator with PMOS inputs makes the decisions. An SR latch inside the comparator holds each decision. Inverter drivers powered from VREF move the bottom plates. The conversion control is synthesisable SystemVerilog.
+
+```
+ VINP -[bootstrap]- TOPP -+- CDAC P (256,128,...,1, dummy 1) <- BP[8:0] <- drivers <- DP[8:0] -+
+                          +--> comparator (pair 10b | pair 8b) -> SR latch -> OUTP/OUTN -> scira_ctrl -+-> DOUT[9:0], DMODE, DVALID
+ VINN -[bootstrap]- TOPN -+- CDAC N (256,128,...,1, dummy 1) <- BN[8:0] <- drivers <- DN[8:0] -+
+                            SAMPLE, CLKC, SEL8 <- scira_ctrl <- CLK, RST_N, MODE8
+```
+
+## Results
+
+Every figure below comes from one local run of `signoff run signoff/scira.toml` on commit e65d26f, on the schematic netlists with estimated wire loads. The worst corner is given, over tt, slow_cold and fast_hot, and over 8 fixed-seed mismatch samples at tt where the row has them. Nothing is extracted from a layout yet.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| static_error: 8 levels over 95% of full scale, 10-bit, after an endpoint fit | at most 1.5 LSB | 0.71 LSB | slow_cold | met |
+| static_error_mismatch: the same, 8 mismatch samples | at most 1.5 LSB | 0.72 LSB | tt, sample 2 | met |
+| function_tt: whole circuit from power-up, both modes | at most 1.5 LSB | 0.20 LSB | tt | met |
+| function: the same at every corner | at most 1.5 LSB | 1.00 LSB | fast_hot | met |
+| comparator_delay: 0.5 mV overdrive, 10-bit setting | at most 6 ns | 4.57 ns | slow_cold | met |
+| sampler_sfdr: held samples, near-Nyquist input | at least 68 dB | 89.0 dB | fast_hot | met |
+| sndr_10b, sndr_8b, model_agreement | 55 dB, 46 dB, 1 LSB | not built | | pending: model |
+| power_10b, energy_ratio_8b, power_8b (stretch) | 80 uW, 65%, 60 uW | analog part only | tt | pending: routed logic |
+| logic_bench, logic_reset, flow rows | | not built | | pending |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Result |
+|---|---|---|
+| static_end_codes: end levels reading 0 or 1023 | 0 | 0 |
+| static_transfer, function_transfer: slope, offset or clipped code out of bounds | 0 | 0 |
+| function_modes: codes whose DMODE is wrong | 0 | 0 |
+| function_overrange: 105% levels not reading exactly 0 and 1023 | 0 | 0 |
+| comparator_decisions, comparator_hold | 0 | 0 |
+| comparator_offset_shift: offset change from 0.6 V to 20 mV common mode, 8 mismatch samples | at most 0.5 LSB | 0.34 LSB |
+| driver_settling: MSB plate 15 ns after its edge | at most 0.25 LSB | 0.011 LSB |
+
+The analog power at tt in the same run is 8.0 uW in 10-bit mode (5.7 uW from VDDA, 2.3 uW from VREF) and 10.9 uW in 8-bit mode, or 8.0 pJ and 5.4 pJ per conversion. The logic's energy is not counted yet: the power rows wait for the routed netlist. The comparator takes 0.55 pJ per 10-bit decision and 0.36 pJ per 8-bit decision at tt, and the sampling switch 0.36 pJ per sample.
+
+The whole sign-off run took 12 minutes of wall time and 84 CPU minutes on 8 cores. One whole-circuit static run at tt (9.65 us of simulated time) takes about 4 CPU minutes.
+
+The first code after a reset can be wrong at slow_cold, because the sampling switch's charge pump needs one SAMPLE cycle before it boosts fully. In a design run of the sampler bench at slow_cold, outside CI, the first held sample after power-up was 49 mV off. Discard the first code after a reset.
+
+## Using it
+
+You need the sign-off command `signoff`, which judges every figure against the specification's locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every view (the xschem netlists and the Icarus image of the logic) and runs one whole conversion at typical, printing its codes |
+| `make check` | Runs the script tests, the directed RTL test and `signoff run signoff/scira.toml` |
+
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The scripts need Python 3 with numpy, scipy and pytest. `.ci/run` installs these, makes the `.xschem` folder that xschem's batch mode needs under `$HOME`, runs `make check` and prints signoff/pending.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog supply, 1.7 to 1.9 V |
+| VDDD | supply | Logic supply, same range |
+| VSS | ground | Common ground |
+| VREF | input | 1.2 V reference |
+| VINP, VINN | analog input | 0 to 1.2 V each, common mode 0.6 V |
+| CLK | input | 20 MHz, duty cycle 45 to 55% |
+| RST_N | input | Active low, asynchronous assertion, synchronised release |
+| MODE8 | input | 1 selects 8 bits at 2 MS/s. It is registered at each conversion start and must be synchronous to CLK |
+| DOUT[9:0] | output | Offset binary code of the last finished conversion. 8-bit codes appear on DOUT[9:2] with DOUT[1:0] at 0 |
+| DMODE | output | Mode of the code on DOUT (1 = 8-bit), registered with DOUT |
+| DVALID | output | High for one CLK cycle when DOUT takes a new code |
+
+A 10-bit conversion takes 20 CLK cycles, of which 9.5 track the input, and an 8-bit conversion takes 10 cycles with 1.5 of tracking. The first conversion starts at the third rising CLK edge after RST_N is released.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | Blocks: xschem leaves (bootstrap switch, comparator, driver) and SPICE (array, core, top level) |
+| rtl/scira_ctrl.sv | Conversion control |
+| benches/ | ngspice testbenches, run by `signoff` at each corner |
+| scripts/ | Measurement scripts run after the benches |
+| tests/ | Script tests (pytest) and the directed RTL test |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review and design failures |
