@@ -110,6 +110,7 @@ still to be built, and the row stays in signoff/pending until then.
      - The offset is measured at 0.6, 0.3, 0.15 and 0.02 V common mode in
        fixed-seed mismatch samples before layout.
      - Covered: comparator_offset_shift, 8 samples at tt, limit 0.5 LSB. The
-       case held for the first comparator cut (up to 8.8 LSB), and the
+       case held for the first comparator cut (up to 8.8 LSB in a design run
+       outside CI), and the
        comparator was redesigned (see the design failures). The model's
        mismatched offset curve waits for the model.

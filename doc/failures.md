@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing SCIRA, with its cause and its fix.
+Each entry is a failure met while designing SCIRA, with its cause and its fix. The figures come from design runs of the named bench with `signoff sim`, outside CI, on the design as it was at that time.
 
 ## DAC driver too slow back to VREF
 The MSB bottom plate, returning to VREF, was 0.20 LSB from its final value 15 ns after the edge at tt and 0.56 LSB at slow_cold (driver bench). Cause: the unit driver's PMOS was 1 um wide and sees only 1.2 V of gate drive, because its source is VREF. Fix: the PMOS is 3 um wide, which gives 0.011 LSB at slow_cold.
