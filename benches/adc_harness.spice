@@ -1,4 +1,13 @@
 * SCIRA whole-ADC test harness
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/scira_bootstrap.spice
+.include ../build/xschem/scira_comparator.spice
+.include ../build/xschem/scira_driver.spice
+.include ../cells/scira_cdac.spice
+.include ../cells/scira_core.spice
+.include ../cells/scira_adc.spice
+.param vdd=1.8 vref=1.2
+.options reltol=1e-4 vntol=1u abstol=1p
 
 * supplies through 1 ohm, reference through 10 ohm, all ramping from 0 V
 vdda vdda_src 0 pwl(0 0 200n {vdd})

@@ -1,56 +1,52 @@
-* SCIRA function from power-up, both modes
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/scira_bootstrap.spice
-.include ../build/xschem/scira_comparator.spice
-.include ../build/xschem/scira_driver.spice
-.include ../cells/scira_cdac.spice
-.include ../cells/scira_core.spice
-.include ../cells/scira_adc.spice
+* SCIRA function from power-up, both modes, with a reset mid-run
 .include adc_harness.spice
-.param vdd=1.8 vref=1.2
 
-* reset released at 410 ns; MODE8 raised for conversions 5 to 8
-vrst rst_src 0 pwl(0 0 410n 0 411n {vdd})
-vmode mode_src 0 pwl(0 0 5050n 0 5051n {vdd} 7300n {vdd} 7301n 0)
+* Reset released at 410 ns. The first conversion after each release primes the
+* switches and gives no code. A second reset from 7700 to 7830 ns cuts an 8-bit
+* conversion. MODE8 is high from 5050 ns and falls during the 8-bit priming
+* conversion after that reset, so the next code is the first 10-bit one after
+* a short priming hold.
+vrst rst_src 0 pwl(0 0 410n 0 411n {vdd} 7700n {vdd} 7701n 0 7830n 0 7831n {vdd})
+vmode mode_src 0 pwl(0 0 5050n 0 5051n {vdd} 8300n {vdd} 8301n 0)
 
-* four 10-bit levels, four 8-bit levels, one more 10-bit level, then 105% of full scale each way
+* Levels change just after each SAMPLE falls, for the next conversion. The
+* first code after each release sits at a full-scale end, where a weakly
+* boosted switch errs most.
 vinp inp_src 0 pwl(0 0.6
-+ 1050n 0.600 1051n 0.100
-+ 2050n 0.100 2051n 0.450
-+ 3050n 0.450 3051n 0.750
-+ 4050n 0.750 4051n 1.100
-+ 5050n 1.100 5051n 0.150
++ 1050n 0.600 1051n 1.100
++ 2050n 1.100 2051n 0.100
++ 3050n 0.100 3051n 0.450
++ 4050n 0.450 4051n 0.750
++ 5050n 0.750 5051n 0.150
 + 5800n 0.150 5801n 0.400
 + 6300n 0.400 6301n 0.800
 + 6800n 0.800 6801n 1.050
-+ 7300n 1.050 7301n 0.900
-+ 8050n 0.900 8051n 1.230
-+ 9050n 1.230 9051n -0.030)
++ 7300n 1.050 7301n 0.600
++ 8050n 0.600 8051n 0.100
++ 8950n 0.100 8951n 1.100
++ 9950n 1.100 9951n 1.230
++ 10950n 1.230 10951n -0.030)
 vinn inn_src 0 pwl(0 0.6
-+ 1050n 0.600 1051n 1.100
-+ 2050n 1.100 2051n 0.750
-+ 3050n 0.750 3051n 0.450
-+ 4050n 0.450 4051n 0.100
-+ 5050n 0.100 5051n 1.050
++ 1050n 0.600 1051n 0.100
++ 2050n 0.100 2051n 1.100
++ 3050n 1.100 3051n 0.750
++ 4050n 0.750 4051n 0.450
++ 5050n 0.450 5051n 1.050
 + 5800n 1.050 5801n 0.800
 + 6300n 0.800 6301n 0.400
 + 6800n 0.400 6801n 0.150
-+ 7300n 0.150 7301n 0.300
-+ 8050n 0.300 8051n -0.030
-+ 9050n -0.030 9051n 1.230)
++ 7300n 0.150 7301n 0.600
++ 8050n 0.600 8051n 1.100
++ 8950n 1.100 8951n 0.100
++ 9950n 0.100 9951n -0.030
++ 10950n -0.030 10951n 1.230)
 
-* expected mode of each conversion that counts (1: 10-bit, 2: 8-bit), read by the post step
-vtag tag 0 pwl(0 0 1050n 0 1051n 1 5050n 1 5051n 2 7300n 2 7301n 1)
+* kind of each conversion, read by the post step (not connected)
+* 1: 10-bit, 2: 8-bit, 3: first 10-bit code after a release
+vtag tag 0 pwl(0 3 2050n 3 2051n 1 5050n 1 5051n 2 8050n 2 8051n 3 8950n 3 8951n 1)
 
-.options reltol=1e-4 vntol=1u abstol=1p
 .control
-set num_threads=1
-save v(inp_src) v(inn_src) v(tag) v(vddd) v(xdut.sample) v(xdut.clkc) v(dvalid) v(dmode) v(xdut.topp) v(xdut.topn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 10.62u
-linearize
-let vin = v(inp_src) - v(inn_src)
-set wr_singlescale
-set wr_vecnames
-wrdata adc.txt vin v(tag) v(vddd) v(xdut.sample) v(xdut.clkc) v(dvalid) v(dmode) v(xdut.topp) v(xdut.topn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+set adc_stop = 12.52u
 .endc
+.include adc_record.spice
 .end

@@ -1,13 +1,5 @@
 * SCIRA analog power in each mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/scira_bootstrap.spice
-.include ../build/xschem/scira_comparator.spice
-.include ../build/xschem/scira_driver.spice
-.include ../cells/scira_cdac.spice
-.include ../cells/scira_core.spice
-.include ../cells/scira_adc.spice
 .include adc_harness.spice
-.param vdd=1.8 vref=1.2
 
 * reset released at 410 ns; four 10-bit conversions from 1550 ns, eight 8-bit ones from 5550 ns
 vrst rst_src 0 pwl(0 0 410n 0 411n {vdd})
@@ -23,7 +15,6 @@ vinn inn_src 0 pwl(0 0.6
 + 5050n 0.15 5051n 1.05 5800n 1.05 5801n 0.75 6300n 0.75 6301n 0.45 6800n 0.45 6801n 0.15
 + 7300n 0.15 7301n 1.05 7800n 1.05 7801n 0.75 8300n 0.75 8301n 0.45 8800n 0.45 8801n 0.15)
 
-.options reltol=1e-4 vntol=1u abstol=1p
 .control
 set num_threads=1
 save vdda#branch vref#branch v(vdda_src) v(vref_src) v(dmode)

@@ -23,7 +23,7 @@ module scira_ctrl (
     logic       tracking;
     logic [3:0] track_count;
     logic       mode;
-    logic       primed;
+    logic [1:0] primed;
     logic [9:0] code;
     logic [9:0] dout_q;
     logic       dmode_q;
@@ -141,26 +141,30 @@ module scira_ctrl (
             code <= {plate_p, OUTP};
 
     // Load the outputs and the mode at each conversion start
+    // The first conversion after reset only primes the switches' boost
+    // capacitors, which charge fully once SAMPLE has fallen, so its code is
+    // dropped. primed[1] is set from the start of the second conversion on.
     always_ff @(posedge out_clk or negedge rst_n)
         if (!rst_n) begin
             dout_q  <= 10'd0;
             dmode_q <= 1'b0;
             mode    <= 1'b0;
-            primed  <= 1'b0;
+            primed  <= 2'b00;
         end else begin
-            dout_q  <= code;
-            dmode_q <= mode;
-            mode    <= MODE8;
-            primed  <= 1'b1;
+            if (primed[1]) begin
+                dout_q  <= code;
+                dmode_q <= mode;
+            end
+            mode   <= MODE8;
+            primed <= {primed[0], 1'b1};
         end
 
     // Flag a new code
-    // The first start after reset has no finished code behind it.
     always_ff @(posedge track_clk or negedge rst_n)
         if (!rst_n)
             dvalid_q <= 1'b0;
         else
-            dvalid_q <= start & primed;
+            dvalid_q <= start & primed[1];
 
     assign SEL8   = mode;
     assign DP     = plate_p;

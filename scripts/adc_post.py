@@ -17,17 +17,39 @@ FULL_SCALE_V = 2.4
 OVERRANGE_V = FULL_SCALE_V / 2
 # Comparator offset at 4.6 sigma of each pair, as budgeted against the range.
 OFFSET_BOUND_V = {10: 0.023, 8: 0.046}
+# Tags of the function bench: 10-bit, 8-bit, and the first of each after a reset
+EXPECTED_MODE = {1: 0, 2: 1, 3: 0, 4: 1}
+FIRST_CODES = 2
 COLUMNS = ["time", "vin", "tag", "vddd", "sample", "clkc", "dvalid", "dmode", "topp", "topn"] + [
     f"dout{i}" for i in range(9, -1, -1)
 ]
 
 
+def column_name(header):
+    """Key of a wrdata column: v(xdut.sample) reads as sample."""
+    name = header
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.rsplit(".", 1)[-1]
+
+
 def load_record(path):
-    """Read the wrdata table that the deck wrote, one named column each."""
+    """Read the wrdata table that the deck wrote, one named column each.
+
+    The columns are found by the names in the header, so the deck's record
+    list and this reader cannot drift apart unnoticed.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing: the deck wrote no record")
+    with path.open() as handle:
+        names = [column_name(word) for word in handle.readline().split()]
+    if sorted(names) != sorted(COLUMNS):
+        raise RecordError(f"{path}: header {names} does not name the columns {COLUMNS}")
     table = read_table(path, len(COLUMNS), min_rows=10)
-    if np.any(np.diff(table[:, 0]) <= 0):
+    if np.any(np.diff(table[:, names.index("time")]) <= 0):
         raise RecordError(f"{path}: time does not increase")
-    return dict(zip(COLUMNS, table.T))
+    return dict(zip(names, table.T))
 
 
 def edges(time, signal, threshold, rising):
@@ -106,14 +128,19 @@ def report_static(found):
 
 
 def report_function(found):
-    """Figures of the function bench, both modes and the over-range levels."""
-    regular = [c for c in found if c["tag"] in (1, 2) and abs(c["vin"]) < OVERRANGE_V]
-    over = [c for c in found if c["tag"] in (1, 2) and abs(c["vin"]) >= OVERRANGE_V]
-    mode_errors = sum(1 for c in found if c["tag"] in (1, 2) and c["mode"] != c["tag"] - 1)
-    for c in found:
-        if c["tag"]:
-            print(f"level {c['vin']:+.4f} V, mode {BITS[c['mode']]}-bit: code {c['code']}")
+    """Figures of the function bench, both modes, the first codes after reset and the over-range levels."""
+    counted = [c for c in found if c["tag"] in EXPECTED_MODE]
+    regular = [c for c in counted if c["tag"] in (1, 2) and abs(c["vin"]) < OVERRANGE_V]
+    over = [c for c in counted if c["tag"] in (1, 2) and abs(c["vin"]) >= OVERRANGE_V]
+    first = [c for c in counted if c["tag"] in (3, 4)]
+    mode_errors = sum(1 for c in counted if c["mode"] != EXPECTED_MODE[c["tag"]])
+    for c in counted:
+        kind = " (first after reset)" if c["tag"] in (3, 4) else ""
+        print(f"level {c['vin']:+.4f} V, mode {BITS[c['mode']]}-bit: code {c['code']}{kind}")
+    if len(first) != FIRST_CODES:
+        raise RecordError(f"expected {FIRST_CODES} first conversions after reset, found {len(first)}")
     worst = 0.0
+    worst_first = 0.0
     faults = 0
     for mode, bits in BITS.items():
         points = [c for c in regular if c["mode"] == mode]
@@ -121,11 +148,16 @@ def report_function(found):
             raise RecordError(f"{bits}-bit mode has {len(points)} conversions, at least 4 are needed")
         levels = [c["vin"] for c in points]
         codes = [c["code"] for c in points]
-        _, _, error = endpoint_fit(levels, codes)
+        slope, intercept, error = endpoint_fit(levels, codes)
         worst = max(worst, error)
         for fault in transfer_faults(levels, codes, bits, OFFSET_BOUND_V[bits]):
             print(f"transfer fault, {bits}-bit: {fault}")
             faults += 1
+
+        # First codes after reset against the same mode's fit
+        for c in first:
+            if c["mode"] == mode:
+                worst_first = max(worst_first, abs(c["code"] - (intercept + slope * c["vin"])))
     if len(over) != 2:
         raise RecordError(f"expected 2 over-range conversions, found {len(over)}")
     over_errors = 0
@@ -135,6 +167,7 @@ def report_function(found):
             print(f"over-range level {c['vin']:+.4f} V gave {c['code']}, not {want}")
             over_errors += 1
     print(f"error_lsb = {worst:.3f}")
+    print(f"first_error_lsb = {worst_first:.3f}")
     print(f"transfer_faults = {faults}")
     print(f"mode_errors = {mode_errors}")
     print(f"overrange_errors = {over_errors}")

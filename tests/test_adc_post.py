@@ -76,12 +76,31 @@ def static_plan():
     return [(0.0, 0, 0)] + [(v, 1, 0) for v in STATIC_LEVELS]
 
 
+FIRST_10B_V = 0.0
+FIRST_8B_V = -0.6
+
+
 def function_plan():
-    plan = [(0.0, 0, 0)]
+    plan = [(0.0, 0, 0), (FIRST_10B_V, 3, 0)]
     plan += [(v, 1, 0) for v in (-1.0, -0.35, 0.35, 1.0)]
     plan += [(v, 2, 1) for v in (-1.0, -0.35, 0.35, 1.0)]
+    plan += [(FIRST_8B_V, 4, 1)]
     plan += [(0.6, 1, 0), (1.26, 1, 0), (-1.26, 1, 0)]
     return plan
+
+
+def first_codes_off(step_10b, step_8b):
+    """A converter whose first codes after reset are off by the given steps."""
+
+    def converter(vin, bits):
+        code = ideal_code(vin, bits)
+        if bits == 10 and vin == FIRST_10B_V:
+            code += step_10b
+        if bits == 8 and vin == FIRST_8B_V:
+            code += step_8b
+        return code
+
+    return converter
 
 
 def figures(output):
@@ -136,9 +155,58 @@ def test_function_figures_of_an_ideal_converter(tmp_path, capsys):
     assert adc_post.main(["function", "--record", str(path)]) == 0
     got = figures(capsys.readouterr().out)
     assert got["error_lsb"] <= 1.0
+    assert got["first_error_lsb"] <= 1.0
     assert got["transfer_faults"] == 0
     assert got["mode_errors"] == 0
     assert got["overrange_errors"] == 0
+
+
+def test_function_reads_a_known_first_code_error(tmp_path, capsys):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(function_plan(), converter=first_codes_off(21, 0)))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert 20.0 <= got["first_error_lsb"] <= 22.0
+    assert got["error_lsb"] <= 1.0
+
+
+def test_function_gives_the_first_eight_bit_error_in_its_own_lsb(tmp_path, capsys):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(function_plan(), converter=first_codes_off(0, -5)))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    assert 4.0 <= figures(capsys.readouterr().out)["first_error_lsb"] <= 6.0
+
+
+@pytest.mark.parametrize("steps", [(3, 6), (6, 3), (-6, 3), (3, -6)])
+def test_function_takes_the_worse_first_code(tmp_path, capsys, steps):
+    path = write_record(tmp_path / "adc.txt", synthetic_record(function_plan(), converter=first_codes_off(*steps)))
+    assert adc_post.main(["function", "--record", str(path)]) == 0
+    assert 5.0 <= figures(capsys.readouterr().out)["first_error_lsb"] <= 7.0
+
+
+def test_function_without_its_first_codes_fails(tmp_path, capsys):
+    plan = [c for c in function_plan() if c[1] not in (3, 4)]
+    path = write_record(tmp_path / "adc.txt", synthetic_record(plan))
+    assert adc_post.main(["function", "--record", str(path)]) == 1
+    assert "first conversions" in capsys.readouterr().err
+
+
+def test_record_columns_are_found_by_name(tmp_path, capsys):
+    rec = synthetic_record(static_plan())
+    names = ["time", "vin"] + [f"v(xdut.{n})" if n in ("sample", "clkc", "topp", "topn") else f"v({n})" for n in adc_post.COLUMNS[2:]]
+    order = [0, 1] + list(range(len(names) - 1, 1, -1))
+    table = np.column_stack([rec[adc_post.COLUMNS[i]] for i in order])
+    path = tmp_path / "adc.txt"
+    np.savetxt(path, table, header=" ".join(names[i] for i in order), comments="", fmt="%.9e")
+    assert adc_post.main(["static", "--record", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["error_lsb"] <= 1.0
+
+
+def test_record_without_a_column_fails(tmp_path, capsys):
+    rec = synthetic_record(static_plan())
+    names = [n for n in adc_post.COLUMNS if n != "dmode"]
+    path = tmp_path / "adc.txt"
+    np.savetxt(path, np.column_stack([rec[n] for n in names]), header=" ".join(names), comments="", fmt="%.9e")
+    assert adc_post.main(["static", "--record", str(path)]) == 1
+    assert "header" in capsys.readouterr().err
 
 
 def test_function_catches_a_stuck_eight_bit_mode(tmp_path, capsys):
@@ -163,7 +231,7 @@ def test_function_catches_a_wrapped_overrange(tmp_path, capsys):
 
 def test_function_catches_a_wrong_mode_label(tmp_path, capsys):
     plan = function_plan()
-    plan[5] = (plan[5][0], 1, 1)
+    plan[6] = (plan[6][0], 1, 1)
     path = write_record(tmp_path / "adc.txt", synthetic_record(plan))
     assert adc_post.main(["function", "--record", str(path)]) == 0
     assert figures(capsys.readouterr().out)["mode_errors"] == 1

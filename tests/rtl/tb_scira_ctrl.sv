@@ -131,6 +131,9 @@ module tb_scira_ctrl;
     int       finished = 0;
     int       finished_by_mode[2] = '{0, 0};
     int       toggled_codes = 0;
+    bit       prime_expected = 1'b0;
+    bit       priming = 1'b0;
+    int       primed_conversions = 0;
 
     bit       in_reset = 1'b1;
     realtime  reset_assert_time = 0.0;
@@ -162,6 +165,7 @@ module tb_scira_ctrl;
     always @(posedge RST_N) begin
         in_reset = 1'b0;
         edges_since_release = 0;
+        prime_expected = 1'b1;
         last_dout = '0;
         last_dmode = 1'b0;
         prev_dp = '0;
@@ -235,6 +239,8 @@ module tb_scira_ctrl;
 
                 active = 1'b1;
                 have_start = 1'b1;
+                priming = prime_expected;
+                prime_expected = 1'b0;
                 conv_mode = mode_at_edge;
                 conv_start = $realtime - 1.0;
                 conv_input = input_queue.size() > 0 ? input_queue.pop_front() : random_input();
@@ -347,9 +353,14 @@ module tb_scira_ctrl;
                                     last_moved_bit, conv_mode));
                     check(decided_code == code[9:0],
                           $sformatf("decisions give %0d, expected %0d", decided_code, code));
-                    pending_code.push_back(code);
-                    pending_mode.push_back(conv_mode);
-                    finished++;
+                    // The priming conversion after a reset gives no code
+                    if (priming) begin
+                        primed_conversions++;
+                    end else begin
+                        pending_code.push_back(code);
+                        pending_mode.push_back(conv_mode);
+                        finished++;
+                    end
                     active = 1'b0;
                 end
             end else if (!have_start) begin
@@ -399,10 +410,17 @@ module tb_scira_ctrl;
         int earlier;
         int count;
         bit started;
+        int prime;
 
         $display("%0s codes", mode8 ? "8-bit" : "10-bit");
         earlier = finished_by_mode[mode8];
         input_queue.delete();
+
+        // Let the release be seen before asking whether a priming conversion comes
+        #1;
+        prime = prime_expected;
+        if (prime)
+            input_queue.push_back(random_input());
         if (mode8) begin
             foreach (codes8[i])
                 input_queue.push_back(input_for_code8(codes8[i]));
@@ -412,7 +430,7 @@ module tb_scira_ctrl;
                 input_queue.push_back(input_for_code10(codes10[i]));
             count = $size(codes10);
         end
-        repeat (count + 1) begin
+        repeat (count + 1 + prime) begin
             wait_start(started);
             check(started == mode8, "conversion runs in the mode under test");
         end
@@ -438,6 +456,10 @@ module tb_scira_ctrl;
     task automatic finish_run();
         $display("%0d conversions finished (%0d 10-bit and %0d 8-bit codes checked)",
                  finished, finished_by_mode[0], finished_by_mode[1]);
+        check(primed_conversions == 3,
+              $sformatf("%0d priming conversions, expected one after each of 3 releases",
+                        primed_conversions));
+        $display("%0d priming conversions gave no code", primed_conversions);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     endtask
