@@ -1,13 +1,16 @@
 * comparator decision at 0.5 mV overdrive
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/xschem/scira_bootstrap.spice
 .include ../build/xschem/scira_comparator.spice
+.include ../cells/scira_core.spice
 
 .param vdd=1.8 vref=1.2
 .param vcm=0.6 sel=0
 * Each bottom plate steps by vstep, so the top plates see just over 0.5 mV
-* once the comparator's input capacitance has attenuated the step.
-.param vstep=0.255m
+* once the comparator's input and the switches' junctions have attenuated the
+* step. overdrive_min_uv shows what arrived.
+.param vstep=0.26m
 
 * supplies from 0 V
 vsupa supa 0 pwl(0 0 20n {vdd})
@@ -15,22 +18,31 @@ rsupa supa vdda 1
 vsupd supd 0 pwl(0 0 20n {vdd})
 rsupd supd vddd 1
 
-* clock through a kit inverter, CLKC rising every 50 ns
-vclk clkin 0 pulse({vdd} 0 49.5n 1n 1n 24n 50n)
-xclk clkin 0 0 vddd vddd clkc sky130_fd_sc_hd__inv_2
+* clock through the kit clock buffer that drives CLKC in the ADC, rising every 50 ns
+vclk clkin 0 pulse(0 {vdd} 49.5n 1n 1n 24n 50n)
+xclk clkin 0 0 vddd vddd clkc sky130_fd_sc_hd__clkbuf_4
+* estimated top-level routes from the logic to the core, as in the ADC
+cwck clkc 0 10f
+cwsl sel8 0 6f
 
 * select through a kit inverter
 vsel selin 0 pwl(0 0 20n {vdd*(1-sel)})
 xsel selin 0 0 vddd vddd sel8 sky130_fd_sc_hd__inv_2
 
-* top plates, precharged to vcm through 1 kohm, floating from 181 ns
+* common mode at the core's inputs through the column buffer model
 vcmsrc cmsrc 0 pwl(0 0 20n {vcm})
-rpre_p cmsrc prep 1k
-rpre_n cmsrc pren 1k
-spre_p prep inp prectl 0 swpre
-spre_n pren inn prectl 0 swpre
-vprectl prectl 0 pwl(0 1 180n 1 181n 0)
-.model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e15
+rinp cmsrc vinp 2k
+cinp vinp 0 1p
+rinn cmsrc vinn 2k
+cinn vinn 0 1p
+
+* SAMPLE through kit cells. A first track phase and a 20 ns hold prime the
+* switches' boost capacitors, as the logic's priming conversion does; the
+* switches then track the common mode until 180 ns and hold it.
+vsam samsrc 0 pwl(0 0 30n 0 31n {vdd} 80n {vdd} 81n 0 100n 0 101n {vdd} 180n {vdd} 181n 0)
+xsam samsrc 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
+
+* top plates over the bench's bottom-plate capacitors
 ctop_p inp botp 2.8p
 ctop_n inn botn 2.8p
 
@@ -42,7 +54,8 @@ vbot_n botsn 0 pwl(0 0 185n 0 186n {20*vstep} 235n {20*vstep} 236n {-vstep}
 rbot_p botsp botp 10
 rbot_n botsn botn 10
 
-xdut inp inn clkc sel8 outp outn vdda 0 scira_comparator
+* core under test, switches off while the comparator decides
+xcore vinp vinn inp inn sample clkc sel8 outp outn vdda 0 scira_core
 
 * a kit buffer and 5 fF of wire on each output
 xldp outp 0 0 vddd vddd ldp sky130_fd_sc_hd__buf_2

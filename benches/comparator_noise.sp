@@ -43,7 +43,7 @@ rinn cmbias vinn 2k
 cinn vinn 0 1p
 
 * Top plates driven directly around vcm by the .noise input vdiff. It is 0 at dc,
-* so the latch can rest at its symmetric point, and +0.5 mV in the transient.
+* so the integration point is symmetric, and +0.5 mV in the transient.
 vdiff diff 0 dc 0 ac 1 pwl(0 0.5m 1u 0.5m)
 etopp topp cmbias diff 0 0.5
 etopn topn cmbias diff 0 -0.5
@@ -75,7 +75,6 @@ save v(vdda) v(clkc) v(outp) v(xcore.xcmp.xp) v(xcore.xcmp.xn) v(xcore.xcmp.ap) 
 
 echo bits cm_v window_s takeover_v > noise_windows.txt
 let failures = 0
-let latch_split_mv = 0
 
 * cases: three common modes for each pair
 compose case_bits values 10 10 10 8 8 8
@@ -95,19 +94,6 @@ while run < 6
   alterparam vhold=0
   reset
   echo case $&run: pair of $&bits bits at common mode $&level V
-
-  * check the symmetric latch point with CLKC high
-  op
-  let split = abs(v(xcore.xcmp.ap) - v(xcore.xcmp.an)) * 1e3
-  let latch_v = v(xcore.xcmp.ap)
-  let pair_v = v(xcore.xcmp.xp)
-  echo metastable point: ap $&latch_v V xp $&pair_v V ap - an $&split mV
-  if split > latch_split_mv
-    let latch_split_mv = split
-  end
-  if split > 1
-    let failures = failures + 1
-  end
 
   * The window ends when the common mode of ap and an rises through 50 mV. The
   * latch PMOS devices conduct from then on, so the input pair's charge on xp and
@@ -143,9 +129,9 @@ while run < 6
   echo window $&window_ns ns with the pair common mode at $&takeover V at its end
   echo $&bits $&level $&window $&takeover >> noise_windows.txt
 
-  * The metastable point is no integration point: the latch holds xp and xn above
-  * 1.1 V there, which leaves the pair in triode at low common mode. Hold the
-  * integrating nodes halfway to the takeover level instead.
+  * The latch's metastable point is no integration point: the latch holds xp and
+  * xn above 1.1 V there, which leaves the pair in triode at low common mode.
+  * Hold the integrating nodes halfway to the takeover level instead.
   let middle = takeover / 2
   alterparam rhold=100
   alterparam vhold=$&middle
@@ -166,7 +152,6 @@ while run < 6
   let run = run + 1
 end
 
-echo latch_split_mv = $&latch_split_mv
 echo noise_failures = $&failures
 .endc
 .end

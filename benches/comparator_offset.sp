@@ -1,10 +1,12 @@
 * comparator offset against common mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/xschem/scira_bootstrap.spice
 .include ../build/xschem/scira_comparator.spice
+.include ../cells/scira_core.spice
 
 .param vdd=1.8 vref=1.2
-.param vcm=0.6
+.param vcm=0.6 sel=0 cm_count=4 rounds=3
 * eight differential levels, lo+step to lo+8*step, split across the bottom plates
 .param lo=-36m step=8m
 
@@ -17,18 +19,34 @@ rsupd supd vddd 1
 * clock through a kit inverter, CLKC rising every 50 ns
 vclk clkin 0 pulse({vdd} 0 49.5n 1n 1n 24n 50n)
 xclk clkin 0 0 vddd vddd clkc sky130_fd_sc_hd__inv_2
+* estimated top-level routes from the logic to the core, as in the ADC
+cwck clkc 0 10f
+cwsl sel8 0 6f
 
-* SEL8 low through a kit inverter
-xsel vddd 0 0 vddd vddd sel8 sky130_fd_sc_hd__inv_2
+* pair select through a kit inverter (sel = 1 selects the 8-bit pair)
+vsel selin 0 pwl(0 0 20n {vdd*(1-sel)})
+xsel selin 0 0 vddd vddd sel8 sky130_fd_sc_hd__inv_2
 
-* top plates, precharged to vcm through 1 kohm until 80 ns, then floating
+* settings read by the control block: the first search span (36 mV, doubled
+* for the 8-bit pair), how many of the four common modes to search and how
+* many rounds of eight levels to run at each
+vspan span 0 {36m*(1+sel)}
+vcount count 0 {cm_count}
+vrounds rounds 0 {rounds}
+
+* common mode at the core's inputs through the column buffer model
 vcmsrc cmsrc 0 pwl(0 0 20n {vcm})
-rpre_p cmsrc prep 1k
-rpre_n cmsrc pren 1k
-spre_p prep inp prectl 0 swpre
-spre_n pren inn prectl 0 swpre
-vprectl prectl 0 pwl(0 1 80n 1 81n 0)
-.model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e15
+rinp cmsrc vinp 2k
+cinp vinp 0 1p
+rinn cmsrc vinn 2k
+cinn vinn 0 1p
+
+* SAMPLE through kit cells: a first track phase and a 10 ns hold prime the
+* switches, which then track the common mode until 80 ns
+vsam samsrc 0 pwl(0 0 25n 0 26n {vdd} 50n {vdd} 51n 0 60n 0 61n {vdd} 80n {vdd} 81n 0)
+xsam samsrc 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
+
+* top plates over the bench's bottom-plate capacitors
 ctop_p inp botp 2.8p
 ctop_n inn botn 2.8p
 
@@ -44,7 +62,8 @@ vbot_n botsn 0 pwl(0 0 85n 0 86n {-(lo+1*step)/2} 135n {-(lo+1*step)/2} 136n {-(
 rbot_p botsp botp 10
 rbot_n botsn botn 10
 
-xdut inp inn clkc sel8 outp outn vdda 0 scira_comparator
+* core under test, switches off while the comparator decides
+xcore vinp vinn inp inn sample clkc sel8 outp outn vdda 0 scira_core
 
 * a kit buffer and 5 fF of wire on each output
 xldp outp 0 0 vddd vddd ldp sky130_fd_sc_hd__buf_2
@@ -56,7 +75,18 @@ cwn outn 0 5f
 
 .control
 set num_threads=1
-save v(clkc) v(outp) v(inp) v(inn) v(vdda)
+save v(clkc) v(outp) v(inp) v(inn) v(vdda) v(span) v(count) v(rounds)
+
+* read the first search span from its source, then drop the operating
+* point's plot so that the vectors below stay visible to every run
+op
+set span = $&span
+set count = $&count
+set rounds = $&rounds
+destroy all
+let search_span = $span
+let cm_count = $count
+let round_count = $rounds
 
 let cms = vector(4)
 let cms[0] = 0.6
@@ -67,17 +97,19 @@ let offsets = vector(4)
 let failed = 0
 let levels = vector(8)
 
-let run = 0
-while run < 4
-  let cm = cms[run]
-  let lo = -36e-3
-  let step = 8e-3
-  let low = -36e-3
-  let high = 36e-3
 
-  * Three rounds of eight levels narrow the interval to about 0.1 mV.
+let run = 0
+while run < cm_count
+  let cm = cms[run]
+  let lo = -search_span
+  let step = 2 * search_span / 9
+  let low = -search_span
+  let high = search_span
+
+  * Each round of eight levels narrows the interval ninefold, to about 0.1 mV
+  * after three rounds.
   let round = 0
-  while round < 3
+  while round < round_count
     alterparam vcm=$&cm
     alterparam lo=$&lo
     alterparam step=$&step
@@ -131,10 +163,10 @@ while run < 4
     echo common mode $&cm V, round $&round: $&lows low, offset between $&low and $&high V
     let round = round + 1
   end
-  if low < -35e-3
+  if low < -0.97 * search_span
     let failed = failed + 1
   end
-  if high > 35e-3
+  if high > 0.97 * search_span
     let failed = failed + 1
   end
   let offsets[run] = (low + high) / 2
@@ -142,15 +174,19 @@ while run < 4
 end
 
 let offset_0p6_mv = offsets[0] * 1e3
-let offset_0p3_mv = offsets[1] * 1e3
-let offset_0p15_mv = offsets[2] * 1e3
-let offset_0p02_mv = offsets[3] * 1e3
-let shift_lsb = (vecmax(offsets) - vecmin(offsets)) / 2.34e-3
 echo offset_0p6_mv = $&offset_0p6_mv
-echo offset_0p3_mv = $&offset_0p3_mv
-echo offset_0p15_mv = $&offset_0p15_mv
-echo offset_0p02_mv = $&offset_0p02_mv
-echo shift_lsb = $&shift_lsb
+
+* the shift needs every common mode
+if cm_count = 4
+  let offset_0p3_mv = offsets[1] * 1e3
+  let offset_0p15_mv = offsets[2] * 1e3
+  let offset_0p02_mv = offsets[3] * 1e3
+  let shift_lsb = (vecmax(offsets) - vecmin(offsets)) / 2.34e-3
+  echo offset_0p3_mv = $&offset_0p3_mv
+  echo offset_0p15_mv = $&offset_0p15_mv
+  echo offset_0p02_mv = $&offset_0p02_mv
+  echo shift_lsb = $&shift_lsb
+end
 echo search_failures = $&failed
 .endc
 .end

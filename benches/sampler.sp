@@ -1,8 +1,10 @@
 * SCIRA sampling switches: held-sample SFDR, terminal voltages, droop and energy
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/scira_bootstrap.spice
+.include ../build/xschem/scira_comparator.spice
 .include ../build/xschem/scira_driver.spice
 .include ../cells/scira_cdac.spice
+.include ../cells/scira_core.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vref=1.2
 
@@ -29,22 +31,22 @@ cinp inp 0 1p
 rinn srcn inn 2k
 cinn inn 0 1p
 
-* SAMPLE: 475 ns high, 525 ns low, first rise at 2 us, through a kit inverter
+* SAMPLE: 475 ns high, 525 ns low, first rise at 2 us, through kit cells as in the ADC
 vck1 ck1 0 pwl(0 0 1u {vdd})
 vck ck ck1 pulse(0 {-vdd} 2u 1n 1n 474n 1u)
-xck ck 0 0 vddd vddd sample sky130_fd_sc_hd__inv_2
-* estimated route from the logic to both switches
-cws sample 0 50f
+xck ck 0 0 vddd vddd ckb sky130_fd_sc_hd__inv_2
+xbs ckb 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
+* estimated top-level route from the logic to the core, as in the ADC
+cws sample 0 15f
 
-* switches under test
-xbp inp topp sample vdda 0 scira_bootstrap
-xbn inn topn sample vdda 0 scira_bootstrap
+* core under test: both switches, with the comparator held in reset as their load
+xcore inp inn topp topn sample 0 0 outp outn vdda 0 scira_core
+xlop outp 0 0 vddd vddd lop sky130_fd_sc_hd__buf_2
+xlon outn 0 0 vddd vddd lon sky130_fd_sc_hd__buf_2
 
-* arrays with the comparator input as load
+* arrays
 xap topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 scira_cdac
 xan topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 scira_cdac
-ccp topp 0 30f
-ccn topn 0 30f
 
 * bottom-plate drivers
 xdp8 dp8 bp8 vref 0 scira_driver m=8
@@ -115,7 +117,7 @@ set num_threads=1
 * nets of each switch, named as in the schematic
 set local = ( gate ctop cbot gp nb nb2 mid sb ph1 ph2 x1 s1 sd cbg cgx )
 save v(inp) v(inn) v(topp) v(topn) v(sample) v(vdda) i(vsa)
-foreach side xbp. xbn.
+foreach side xcore.xswp. xcore.xswn.
   foreach net $local
     save v($side$net)
   end
@@ -123,82 +125,27 @@ end
 
 tran 5n 69.2u
 
-* device table: name, kind (1 nmos, -1 pmos), drain, gate, source, bulk
-set dev_name = ( msw min mtg mct mpc mcb mgc mgd mgp mkp mrp mp1 mp2 mnb1 mnb2 mi0p mi0n mipp mipn mi4p mi4n md1p md1n mrn mrpp md2p md2n mcgp1 mcgp2 mcgn1 mcgn2 )
-set dev_kind = ( 1 1 -1 1 1 1 1 1 -1 1 -1 1 1 1 1 -1 1 -1 1 -1 1 -1 1 1 -1 -1 1 -1 -1 1 1 )
-set dev_d = ( in in gate vdda vdda cbot gate mid mid gp gp vdda vdda vdda vdda sb sb ph1 ph1 ph2 ph2 x1 x1 x1 x1 sd sd cbg cbg cbg cgx )
-set dev_g = ( gate gate gp nb vdda cbg vdda sb sb sample sample nb2 nb vdda vdda sample sample sample sample ph1 ph1 sample sample vdda vss s1 s1 sample sd sd sample )
-set dev_s = ( top cbot ctop ctop ctop vss mid vss vdda cbot vdda nb nb2 nb nb2 vdda vss vdda vss vdda vss vdda vss s1 s1 vdda vss vdda vdda cgx vss )
-set dev_b = ( vss vss ctop vss vss vss vss vss vdda vss vdda vss vss vss vss vdda vss vdda vss vdda vss vdda vss vss vdda vdda vss vdda vdda vss vss )
-
-* Body bias is the forward voltage of the worse junction, positive when forward.
-let max_vgs_v = 0
-let max_vgd_v = 0
-let max_vds_v = 0
-let max_vbs_v = -10
-let gate_off_max_v = -10
-set at_vgs = none
-set at_vgd = none
-set at_vds = none
-set at_vbs = none
-let nd_sample = v(sample)
-let nd_vdda = v(vdda)
-let nd_vss = 0*time
-set prefix = ( xbp. xbn. )
-let s = 1
-foreach side p n
-  set pre = $prefix[$&s]
-  let nd_in = v(in$side)
-  let nd_top = v(top$side)
-  foreach net $local
-    let nd_$net = v($pre$net)
-  end
-
-  * boosted gate to bulk while the switch is off
-  let off = (v(sample) lt 0.1) * (nd_sd lt 0.1)
-  let worst = vecmax(off * nd_gate)
-  if worst > gate_off_max_v
-    let gate_off_max_v = worst
-  end
-
-  let k = 1
-  foreach dev $dev_name
-    set nd = $dev_d[$&k]
-    set ng = $dev_g[$&k]
-    set ns = $dev_s[$&k]
-    set nb = $dev_b[$&k]
-    let sgn = $dev_kind[$&k]
-    let vgs = vecmax(abs(nd_$ng - nd_$ns))
-    let vgd = vecmax(abs(nd_$ng - nd_$nd))
-    let vds = vecmax(abs(nd_$nd - nd_$ns))
-    let vbs = vecmax(sgn*(nd_$nb - nd_$ns))
-    let vbd = vecmax(sgn*(nd_$nb - nd_$nd))
-    if vbd > vbs
-      let vbs = vbd
-    end
-    echo stress $pre$dev vgs $&vgs vgd $&vgd vds $&vds body $&vbs
-    if vgs > max_vgs_v
-      let max_vgs_v = vgs
-      set at_vgs = $pre$dev
-    end
-    if vgd > max_vgd_v
-      let max_vgd_v = vgd
-      set at_vgd = $pre$dev
-    end
-    if vds > max_vds_v
-      let max_vds_v = vds
-      set at_vds = $pre$dev
-    end
-    if vbs > max_vbs_v
-      let max_vbs_v = vbs
-      set at_vbs = $pre$dev
-    end
-    let k = k + 1
-  end
-  let s = s + 1
+* record every terminal of both switches at the simulator's own time points
+* for the stress check of the post step
+let p_vin = v(inp)
+let n_vin = v(inn)
+let p_vout = v(topp)
+let n_vout = v(topn)
+let p_sample = v(sample)
+let n_sample = v(sample)
+let p_vdda = v(vdda)
+let n_vdda = v(vdda)
+let p_vss = 0*v(vdda)
+let n_vss = 0*v(vdda)
+set nodes = ( p_vin n_vin p_vout n_vout p_sample n_sample p_vdda n_vdda p_vss n_vss )
+foreach net $local
+  let p_$net = v(xcore.xswp.$net)
+  let n_$net = v(xcore.xswn.$net)
+  set nodes = ( $nodes p_$net n_$net )
 end
-echo * worst abs(Vgs) $at_vgs, abs(Vgd) $at_vgd, abs(Vds) $at_vds, body bias $at_vbs
-print max_vgs_v max_vgd_v max_vds_v max_vbs_v gate_off_max_v
+set wr_singlescale
+set wr_vecnames
+wrdata sampler_nodes.txt $nodes
 
 * energy from VDDA per sample and side, over a steady period
 meas tran qsup integ i(vsa) from=42u to=43u

@@ -80,6 +80,12 @@ xbo0 dout0_d VSS VSS VDDD VDDD DOUT0 sky130_fd_sc_hd__buf_2
 xbdm dmode_d VSS VSS VDDD VDDD DMODE sky130_fd_sc_hd__buf_2
 xbdv dvalid_d VSS VSS VDDD VDDD DVALID sky130_fd_sc_hd__buf_2
 
+* estimated wire loads of the routes from the logic to the core, about 150 um
+* of met1/met2 each
+cwsa SAMPLE VSS 15f
+cwck CLKC VSS 10f
+cwsl SEL8 VSS 6f
+
 * estimated wire loads: 60 to 120 um of met1/met2 from the logic to each driver
 cwdp8 DRVP8 VSS 8f
 cwdp7 DRVP7 VSS 8f

@@ -619,15 +619,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2140 0 0 {name=CPH model=cap_mim_m3_1 W=1.
 C {devices/lab_pin.sym} 120 2110 2 0 {name=l133 lab=PH2}
 C {devices/lab_pin.sym} 120 2170 2 0 {name=l134 lab=VSS}
 T {Load on PH2 against coupling overshoot} 160 2100 0 0 0.15 0.15 {}
-C {devices/capa.sym} 120 2360 0 0 {name=CW1 m=1 value=8f}
-C {devices/lab_pin.sym} 120 2330 2 0 {name=l135 lab=CTOP}
-C {devices/lab_pin.sym} 120 2390 2 0 {name=l136 lab=VSS}
-T {Estimated wire and n-well load on CTOP} 160 2320 0 0 0.15 0.15 {}
-C {devices/capa.sym} 820 2360 0 0 {name=CW2 m=1 value=12f}
-C {devices/lab_pin.sym} 820 2330 2 0 {name=l137 lab=CBOT}
-C {devices/lab_pin.sym} 820 2390 2 0 {name=l138 lab=VSS}
-T {Estimated met3 bottom plate to substrate} 860 2320 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1520 2360 0 0 {name=CW3 m=1 value=5f}
-C {devices/lab_pin.sym} 1520 2330 2 0 {name=l139 lab=GATE}
-C {devices/lab_pin.sym} 1520 2390 2 0 {name=l140 lab=VSS}
-T {Estimated route to the switch gate} 1560 2320 0 0 0.15 0.15 {}

@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 520 1020 2 0 {name=l48 sel=0 lab=VSS}
 T {as MG8A} 620 990 0 0 0.25 0.25 {}
 T {10-bit pair} 1440 -1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -1180 0 0 {name=MT10
-W=1.2
+W=1.4
 L=0.5
 nf=1
 mult=1
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 1520 -1210 2 0 {name=l49 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} 1520 -1150 2 0 {name=l50 sel=0 lab=tail10}
 C {devices/lab_pin.sym} 1480 -1180 0 0 {name=l51 sel=0 lab=gate10}
 C {devices/lab_pin.sym} 1520 -1180 2 0 {name=l52 sel=0 lab=VDDA}
-T {lvt keeps the drop small at 0.6 V common mode and 1.7 V supply, L 0.5 limits the current at low common mode} 1620 -1210 0 0 0.25 0.25 {}
+T {lvt keeps the drop small at 0.6 V common mode and 1.7 V supply, L 0.5 limits the current at low common mode, W 1.4 carries the drawn wiring at slow_cold and keeps the offset shift under 0.5 LSB} 1620 -1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -980 0 0 {name=MI10P
 W=24
 L=0.17
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 2520 -1210 2 0 {name=l77 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} 2520 -1150 2 0 {name=l78 sel=0 lab=tail8}
 C {devices/lab_pin.sym} 2480 -1180 0 0 {name=l79 sel=0 lab=gate8}
 C {devices/lab_pin.sym} 2520 -1180 2 0 {name=l80 sel=0 lab=VDDA}
-T {lvt tail at about half the 10-bit current} 2620 -1210 0 0 0.25 0.25 {}
+T {lvt tail at about a third of the 10-bit current} 2620 -1210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -980 0 0 {name=MI8P
 W=6
 L=0.15
@@ -892,60 +892,3 @@ C {devices/lab_pin.sym} 4520 1050 2 0 {name=l182 sel=0 lab=VSS}
 C {devices/lab_pin.sym} 4480 1020 0 0 {name=l183 sel=0 lab=OUTP}
 C {devices/lab_pin.sym} 4520 1020 2 0 {name=l184 sel=0 lab=VSS}
 T {as MQNA} 4620 990 0 0 0.25 0.25 {}
-T {Estimated wire loads} 5440 -1300 0 0 0.4 0.4 {}
-C {devices/capa.sym} 5500 -1180 0 0 {name=CWIP
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -1210 2 0 {name=l185 sel=0 lab=INP}
-C {devices/lab_pin.sym} 5500 -1150 2 0 {name=l186 sel=0 lab=VSS}
-T {input routing to both pairs} 5560 -1190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5500 -1060 0 0 {name=CWIN
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -1090 2 0 {name=l187 sel=0 lab=INN}
-C {devices/lab_pin.sym} 5500 -1030 2 0 {name=l188 sel=0 lab=VSS}
-T {} 5560 -1070 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5500 -940 0 0 {name=CWT
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -970 2 0 {name=l189 sel=0 lab=tail10}
-C {devices/lab_pin.sym} 5500 -910 2 0 {name=l190 sel=0 lab=VSS}
-T {10-bit tail across the common-centroid pair} 5560 -950 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5500 -820 0 0 {name=CWXP
-m=1
-value=1.5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -850 2 0 {name=l191 sel=0 lab=xp}
-C {devices/lab_pin.sym} 5500 -790 2 0 {name=l192 sel=0 lab=VSS}
-T {latch nodes shared by both pairs} 5560 -830 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5500 -700 0 0 {name=CWXN
-m=1
-value=1.5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -730 2 0 {name=l193 sel=0 lab=xn}
-C {devices/lab_pin.sym} 5500 -670 2 0 {name=l194 sel=0 lab=VSS}
-T {} 5560 -710 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5500 -580 0 0 {name=CWAP
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -610 2 0 {name=l195 sel=0 lab=ap}
-C {devices/lab_pin.sym} 5500 -550 2 0 {name=l196 sel=0 lab=VSS}
-T {latch outputs to the SR latch} 5560 -590 0 0 0.25 0.25 {}
-C {devices/capa.sym} 5500 -460 0 0 {name=CWAN
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 5500 -490 2 0 {name=l197 sel=0 lab=an}
-C {devices/lab_pin.sym} 5500 -430 2 0 {name=l198 sel=0 lab=VSS}
-T {} 5560 -470 0 0 0.25 0.25 {}

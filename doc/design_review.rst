@@ -114,3 +114,147 @@ still to be built, and the row stays in signoff/pending until then.
        outside CI), and the
        comparator was redesigned (see the design failures). The model's
        mismatched offset curve waits for the model.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed after it landed, by reading its netlists
+and decks and by runs outside the project. R13 to R18 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R13
+     - The first held sample after power-up was 49 mV (about 21 LSB) off at
+       slow_cold, because the boost capacitor holds VDDA minus a threshold
+       until SAMPLE has fallen once. The benches skipped that code.
+     - high
+     - The first conversion after every reset primes the switches and gives
+       no code (see R19 to R26 for the review of this change).
+     - Covered: function_first_code at every corner, on the first code after
+       power-up and after a reset released mid-run. The case held: on a copy
+       of the logic without the priming conversion the row read 42 LSB at
+       slow_cold (design run outside CI). The directed RTL test
+       checks that each of its three priming conversions raises no DVALID
+       and leaves DOUT and DMODE unchanged.
+   * - R14
+     - Device stress was printed but gated nothing. abs(Vgd) of 1.949 V at
+       fast_hot stood 1 mV inside the 1.95 V rule.
+     - medium
+     - The sampler bench's post step reads every device and its nets from
+       the switch's netlist and prints the largest abs(Vgs), abs(Vgd) and
+       abs(Vds) as stress_v.
+     - Covered: sampler_stress at every corner, from power-up through the
+       first SAMPLE cycles, 68 samples and one conversion.
+   * - R15
+     - Only the comparator had been run at the crossings of the corners.
+     - medium
+     - ``make crossings`` runs the comparator, sampler, driver and function
+       benches at four crossings.
+     - Run once outside CI; the results are in the crossings record.
+   * - R16
+     - The comparator's noise, a third of the SNDR budget, had no bench.
+     - medium
+     - The comparator_noise bench estimates each pair's input-referred noise
+       from .noise and the pair's integration window.
+     - Covered: comparator_noise_10b (600 uV) and comparator_noise_8b
+       (1200 uV) at every corner, and comparator_noise_checks.
+   * - R17
+     - The offset sigma of either pair had never been measured, and the
+       8-bit pair was sized from a scratch run.
+     - medium
+     - ``make offset-sigma`` runs 200 fixed-seed mismatch samples of each
+       pair at typical.
+     - Run once outside CI; the result is in the crossings record.
+   * - R18
+     - Full scale is 2.34 to 2.36 V peak-to-peak differential (1.6% to 2.7%
+       gain) because of the top-plate parasitic, and nothing stated it.
+     - low
+     - The model takes the attenuation (R1), and the datasheet states the
+       measured full scale.
+     - Waits for the model and the datasheet.
+
+Review of the start-up change
+-----------------------------
+
+The fix for R13 changes the conversion timing, so it was reviewed before it
+was built, in two rounds, by a reviewer who had only the specification and the
+changed plan. The first round rejected a one-cycle SAMPLE pulse after the reset
+release. The second round reviewed the priming conversion that was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R19
+     - A SAMPLE pulse decoded from the two reset synchroniser flops goes
+       runt or metastable when the release lands near a clock edge, and
+       glitches high on reset assertion if the second flop clears first,
+       closing the switches onto plates near 0 V.
+     - medium
+     - Rejected. The priming conversion keeps SAMPLE as the sequencer's
+       output alone.
+     - The directed RTL test checks SAMPLE at every edge after each release.
+   * - R20
+     - A 50 ns high and 50 ns low pulse is shorter than any phase the switch
+       is designed for, and nothing budgets the recharge in 50 ns.
+     - medium
+     - Rejected. The priming conversion has the normal track and hold.
+     - function_first_code.
+   * - R21
+     - A first code at mid-scale hides the start-up error, which is equal on
+       both switches and cancels in the differential sample. A design without
+       priming would pass.
+     - high
+     - The first code after power-up is taken at +1.0 V and the first after
+       the mid-run reset at -1.0 V, the end levels of the 10-bit fit, so
+       each is compared with a regular code at the same level.
+     - Covered: function_first_code at every corner.
+   * - R22
+     - The shortest recharge is an 8-bit priming conversion (425 ns hold)
+       followed by a 10-bit conversion, and nothing shows it.
+     - medium
+     - The mid-run reset of the function bench cuts an 8-bit conversion and
+       MODE8 falls during the 8-bit priming conversion, so the first code
+       after it is exactly that case.
+     - Covered: function_first_code at every corner.
+   * - R23
+     - On the first pump edge after power-up the charger sees its pumped
+       gate over a boost capacitor still at VDDA minus a threshold, which can
+       exceed 1.95 V.
+     - medium
+     - The stress record of the sampler bench starts at 0 V supplies and
+       takes in the first SAMPLE cycles after power-up.
+     - Covered: sampler_stress at every corner.
+   * - R24
+     - A sampler bench whose first held sample is unprimed shows a 57 dB
+       spur.
+     - low
+     - The bench's SAMPLE runs two cycles before the first of its 64 held
+       samples, as the priming conversion does.
+     - Covered: sampler_sfdr.
+   * - R25
+     - A release during the supply ramp, a release near a clock edge (first
+       conversion at the fourth edge) and a reset pulse shorter than the
+       flops' minimum width were not stated.
+     - low
+     - The ports table asks for RST_N low for at least one CLK cycle and
+       until both supplies are in range, and gives the first conversion's
+       start as the third or fourth rising edge.
+     - The benches release RST_N at 410 ns, after the 200 ns supply ramp.
+   * - R26
+     - The power bench could average over the priming conversion.
+     - low
+     - Its windows start at 1550 ns, after the priming conversion.
+     - The power bench as it stands.

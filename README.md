@@ -43,18 +43,19 @@ The analog power at tt in the same run is 8.0 uW in 10-bit mode (5.7 uW from VDD
 
 The whole sign-off run took 12 minutes of wall time and 84 CPU minutes on 8 cores. One whole-circuit static run at tt (9.65 us of simulated time) takes about 4 CPU minutes.
 
-The first code after a reset can be wrong at slow_cold, because the sampling switch's charge pump needs one SAMPLE cycle before it boosts fully. In a design run of the sampler bench at slow_cold, outside CI, the first held sample after power-up was 49 mV off. Discard the first code after a reset.
-
 ## Using it
 
 You need the sign-off command `signoff`, which judges every figure against the specification's locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view (the xschem netlists and the Icarus image of the logic) and runs one whole conversion at typical, printing its codes |
-| `make check` | Runs the script tests, the directed RTL test and `signoff run signoff/scira.toml` |
+| `make` | Builds every view (the xschem netlists, the core's layout and the Icarus image of the logic) and runs two whole conversions at typical, printing their codes |
+| `make check` | Runs the script tests, the directed RTL test and `signoff run` on each configuration in signoff/ |
+| `make crossings` | Runs the comparator, sampler, driver and function benches once at the four crossings of the corners, with logs in build/crossings/ (about an hour of CPU time, outside CI) |
+| `make offset-sigma` | Runs 200 fixed-seed mismatch samples of the comparator offset for each input pair at typical and prints each sigma (outside CI) |
+| `make pictures` | Draws doc/scira_core_layout.png from the built layout |
 
-The tools come with the machine image: ngspice 45 with d_cosim, xschem, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The scripts need Python 3 with numpy, scipy and pytest. `.ci/run` installs these, makes the `.xschem` folder that xschem's batch mode needs under `$HOME`, runs `make check` and prints signoff/pending.
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The scripts need Python 3 with numpy, scipy and pytest. `.ci/run` installs these, makes the `.xschem` folder that xschem's batch mode needs under `$HOME`, runs `make check` and prints signoff/pending.
 
 ## Ports
 
@@ -66,22 +67,25 @@ The tools come with the machine image: ngspice 45 with d_cosim, xschem, Icarus V
 | VREF | input | 1.2 V reference |
 | VINP, VINN | analog input | 0 to 1.2 V each, common mode 0.6 V |
 | CLK | input | 20 MHz, duty cycle 45 to 55% |
-| RST_N | input | Active low, asynchronous assertion, synchronised release |
+| RST_N | input | Active low, asynchronous assertion, synchronised release. Hold it low for at least one CLK cycle, and after power-up until both supplies are in range |
 | MODE8 | input | 1 selects 8 bits at 2 MS/s. It is registered at each conversion start and must be synchronous to CLK |
 | DOUT[9:0] | output | Offset binary code of the last finished conversion. 8-bit codes appear on DOUT[9:2] with DOUT[1:0] at 0 |
 | DMODE | output | Mode of the code on DOUT (1 = 8-bit), registered with DOUT |
 | DVALID | output | High for one CLK cycle when DOUT takes a new code |
 
-A 10-bit conversion takes 20 CLK cycles, of which 9.5 track the input, and an 8-bit conversion takes 10 cycles with 1.5 of tracking. The first conversion starts at the third rising CLK edge after RST_N is released.
+A 10-bit conversion takes 20 CLK cycles, of which 9.5 track the input, and an 8-bit conversion takes 10 cycles with 1.5 of tracking. The first conversion starts at the third rising CLK edge after RST_N is released, or at the fourth when the release falls inside the synchroniser's setup or hold window. That first conversion primes the sampling switches and gives no code, because their boost capacitors charge fully only once SAMPLE has fallen. DOUT, DMODE and DVALID stay low through it, and the first code, that of the second conversion, appears with DVALID at the start of the third. Every code after a reset is therefore valid and none has to be discarded.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | Blocks: xschem leaves (bootstrap switch, comparator, driver) and SPICE (array, core, top level) |
+| layout/ | Magic Tcl scripts that draw the core: one for each leaf and one that assembles them |
 | rtl/scira_ctrl.sv | Conversion control |
 | benches/ | ngspice testbenches, run by `signoff` at each corner |
 | scripts/ | Measurement scripts run after the benches |
 | tests/ | Script tests (pytest) and the directed RTL test |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design failures |
+| signoff/ | Sign-off configurations (scira for the whole ADC, scira_core for the drawn core), the locked limits and the pending list |
+| crossings/ | The configuration that adds the four crossings, for `make crossings` |
+| tests/faults/ | Planted faults, applied by `signoff` to a copy of the project |
+| doc/ | Design review, design failures, the crossings record and the layout picture (made by `make pictures` with scripts/layout_png.py) |

@@ -42,5 +42,14 @@ An early comparator cut, run in 8 mismatch samples at tt, moved its offset by 0.
 - A control variable named `e` clashed with ngspice's constant, so a failed run printed 2.718 pJ. Fix: renamed, and a failed measurement now raises `missed_measurements`.
 - The 0.5 mV bottom-plate step reached the top plates as 497 uV at fast_hot. Fix: the bench's step is 0.255 mV per side.
 
-## Open: first sample after reset at slow_cold
-In a design run of the sampler bench at slow_cold, outside CI, the first held sample after power-up was 49 mV off, while every later sample and every sample at tt and fast_hot was within 1.6 mV. Cause: during reset SAMPLE stays low, so the switch's boost capacitor charges only to VDDA minus a threshold (0.94 V) until the pump has run one SAMPLE cycle. Not fixed yet. The benches do not count the first conversion after reset, and the README tells the user to discard it. A fix would pulse SAMPLE once during reset or let the pump run from CLK.
+## First sample after reset at slow_cold
+In a design run of the sampler bench at slow_cold the first held sample after power-up was 49 mV off, while every later sample and every sample at tt and fast_hot was within 1.6 mV. Cause: during reset SAMPLE stays low, so the switch's boost capacitor charges only to VDDA minus a threshold (0.94 V) until the pump has run one SAMPLE cycle. A one-cycle SAMPLE pulse from the reset synchroniser was planned first and rejected in review, because it could glitch on reset assertion and its 50 ns low phase had no recharge budget. Fix: the first conversion after every reset is a priming conversion whose code is dropped, so the boost capacitors recharge in a normal hold phase before the first code. The function bench at slow_cold now reads the first code after power-up and after a mid-run reset exactly on the fitted line (first_error_lsb 0, design runs of the function bench with `signoff sim` at tt and slow_cold). The same bench on a copy of the logic without the priming conversion read the first code after power-up at +1.0 V as 986 against 944 for the same level later, 42 LSB off (design run at slow_cold, outside the project).
+
+## Comparator noise bench
+- At the latch's symmetric point of the evaluation phase the latch holds the pair's drains at 1.25 to 1.42 V, which puts the pair in triode at 0.3 and 0.02 V common mode and read 4.0 and 17.7 mV rms at tt. Cause: that point is not an integration point. Fix: two noiseless 100 ohm loads hold the integrating nodes halfway to the latch's takeover level during .noise only.
+- `vector(6)` in ngspice counts 0 to 5, so the 10-bit cases at 0.3 and 0.02 V ran on the 8-bit pair. Fix: the case lists are set with `compose ... values`.
+- A node and a control vector both named `cm` made `$&cm` expand to a whole waveform. Fix: distinct names.
+
+## Offset bench on the core
+- After the bench moved to the core, a vector named `span` read from a saved node was shadowed by that node's waveform in every later plot, so the search bounds of the second common mode carried over from the first and two of two samples reported offsets of 2 and 3 V at 0.15 and 0.02 V common mode (design run at tt). Fix: the control vector is named search_span and the operating point's plot is dropped.
+- The vectors set after an `op` lived in its plot and vanished at the first transient. Fix: read the settings into control variables and drop the plot before any vector is set.
