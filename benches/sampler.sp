@@ -115,7 +115,7 @@ ven1 en1 0 pwl(0 0 1u {vdd})
 set num_threads=1
 
 * nets of each switch, named as in the schematic
-set local = ( gate ctop cbot gp nb nb2 mid sb ph1 ph2 x1 s1 sd cbg cgx )
+set local = ( gate ctop cbot gp nb nb2 mid sb ph1 ph2 x1 s1 sd cbg cgx si )
 save v(inp) v(inn) v(topp) v(topn) v(sample) v(vdda) i(vsa)
 foreach side xcore.xswp. xcore.xswn.
   foreach net $local

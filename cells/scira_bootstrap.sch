@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 2200 120 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 2240 150 2 0 {name=l15 lab=CTOP}
 C {devices/lab_pin.sym} 2240 120 2 0 {name=l16 lab=VSS}
 T {Recharges CTOP to VDDA during hold from the pumped gate NB. NMOS, so no well junction faces CTOP below VDDA. LVT for slow_cold} 2280 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 340 0 0 {name=MPC
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 340 0 0 {name=MPC
 W=0.42
 L=0.15
 nf=1
@@ -97,16 +97,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 310 2 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 100 340 0 0 {name=l18 lab=VDDA}
 C {devices/lab_pin.sym} 140 370 2 0 {name=l19 lab=CTOP}
 C {devices/lab_pin.sym} 140 340 2 0 {name=l20 lab=VSS}
-T {Precharges CTOP to VDDA - Vt at power-up, before the pump first cycles} 180 300 0 0 0.15 0.15 {}
+T {Precharges CTOP to VDDA - Vt at power-up, before the pump first cycles. LVT, so the first track phase starts from a higher CTOP and leaves CBOT floating for less time} 180 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 340 0 0 {name=MCB
-W=2.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 840 310 2 0 {name=l21 lab=CBOT}
 C {devices/lab_pin.sym} 800 340 0 0 {name=l22 lab=CBG}
 C {devices/lab_pin.sym} 840 370 2 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 840 340 2 0 {name=l24 lab=VSS}
-T {Pulls CBOT to VSS in hold. Strong enough that CTOP follows the gate down at the hold edge} 880 300 0 0 0.15 0.15 {}
+T {Pulls CBOT to VSS in hold. Strong enough that CTOP follows the gate down at the hold edge. 4 um also holds CBOT within 25 mV of VSS while the gate charges at the track edge} 880 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 340 0 0 {name=MGC
 W=8
 L=0.15
@@ -162,8 +162,8 @@ C {devices/lab_pin.sym} 2200 340 0 0 {name=l30 lab=SB}
 C {devices/lab_pin.sym} 2240 370 2 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2240 340 2 0 {name=l32 lab=VSS}
 T {Gate pull-down. Sets the gate fall rate and so the sampling edge; a weaker device costs SFDR} 2280 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 560 0 0 {name=MGP
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 120 560 0 0 {name=MGN
+W=1
 L=0.15
 nf=1
 mult=1
@@ -173,14 +173,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 590 2 0 {name=l33 lab=MID}
-C {devices/lab_pin.sym} 100 560 0 0 {name=l34 lab=SB}
+C {devices/lab_pin.sym} 100 560 0 0 {name=l34 lab=SI}
 C {devices/lab_pin.sym} 140 530 2 0 {name=l35 lab=VDDA}
-C {devices/lab_pin.sym} 140 560 2 0 {name=l36 lab=VDDA}
-T {Holds MID at VDDA while tracking, so MGD never sees the boosted gate through MGC} 180 520 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 140 560 2 0 {name=l36 lab=VSS}
+T {Holds MID near VDDA - Vt while tracking, so MGD never sees the boosted gate through MGC. An NMOS on SI turns off before SB rises, so no channel charge lifts MID above VDDA at the hold edge} 180 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 560 0 0 {name=MKP
 W=0.5
 L=0.15
@@ -196,7 +196,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 530 2 0 {name=l37 lab=GP}
-C {devices/lab_pin.sym} 800 560 0 0 {name=l38 lab=SAMPLE}
+C {devices/lab_pin.sym} 800 560 0 0 {name=l38 lab=SI}
 C {devices/lab_pin.sym} 840 590 2 0 {name=l39 lab=CBOT}
 C {devices/lab_pin.sym} 840 560 2 0 {name=l40 lab=VSS}
 T {Ties the MTG gate to CBOT while tracking} 880 520 0 0 0.15 0.15 {}
@@ -215,10 +215,10 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 590 2 0 {name=l41 lab=GP}
-C {devices/lab_pin.sym} 1500 560 0 0 {name=l42 lab=SAMPLE}
+C {devices/lab_pin.sym} 1500 560 0 0 {name=l42 lab=SI}
 C {devices/lab_pin.sym} 1540 530 2 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 1540 560 2 0 {name=l44 lab=VDDA}
-T {Turns MTG off as SAMPLE falls, ahead of the gate pull-down} 1580 520 0 0 0.15 0.15 {}
+T {Turns MTG off as SI falls, ahead of the gate pull-down} 1580 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 560 0 0 {name=MP1
 W=0.42
 L=0.15
@@ -310,7 +310,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2240 810 2 0 {name=l61 lab=SB}
-C {devices/lab_pin.sym} 2200 780 0 0 {name=l62 lab=SAMPLE}
+C {devices/lab_pin.sym} 2200 780 0 0 {name=l62 lab=SI}
 C {devices/lab_pin.sym} 2240 750 2 0 {name=l63 lab=VDDA}
 C {devices/lab_pin.sym} 2240 780 2 0 {name=l64 lab=VDDA}
 T {SB inverter, fast edge for the gate pull-down} 2280 740 0 0 0.15 0.15 {}
@@ -329,12 +329,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 970 2 0 {name=l65 lab=SB}
-C {devices/lab_pin.sym} 100 1000 0 0 {name=l66 lab=SAMPLE}
+C {devices/lab_pin.sym} 100 1000 0 0 {name=l66 lab=SI}
 C {devices/lab_pin.sym} 140 1030 2 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 140 1000 2 0 {name=l68 lab=VSS}
 T {SB inverter} 180 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 820 1000 0 0 {name=MIPP
-W=1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -348,10 +348,10 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 1030 2 0 {name=l69 lab=PH1}
-C {devices/lab_pin.sym} 800 1000 0 0 {name=l70 lab=SAMPLE}
+C {devices/lab_pin.sym} 800 1000 0 0 {name=l70 lab=SI}
 C {devices/lab_pin.sym} 840 970 2 0 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} 840 1000 2 0 {name=l72 lab=VDDA}
-T {PH1 inverter, drives the NB pump capacitor} 880 960 0 0 0.15 0.15 {}
+T {PH1 inverter, drives the NB pump capacitor. Narrow, so the PH1 rise is slow enough not to kick PH2 above VDDA} 880 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 1000 0 0 {name=MIPN
 W=0.5
 L=0.15
@@ -367,7 +367,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 970 2 0 {name=l73 lab=PH1}
-C {devices/lab_pin.sym} 1500 1000 0 0 {name=l74 lab=SAMPLE}
+C {devices/lab_pin.sym} 1500 1000 0 0 {name=l74 lab=SI}
 C {devices/lab_pin.sym} 1540 1030 2 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1540 1000 2 0 {name=l76 lab=VSS}
 T {PH1 inverter} 1580 960 0 0 0.15 0.15 {}
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 2200 1000 0 0 {name=l78 lab=PH1}
 C {devices/lab_pin.sym} 2240 970 2 0 {name=l79 lab=VDDA}
 C {devices/lab_pin.sym} 2240 1000 2 0 {name=l80 lab=VDDA}
 T {PH2 inverter, drives the NB2 pump capacitor} 2280 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1220 0 0 {name=MI4N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 1220 0 0 {name=MI4N
 W=0.5
 L=0.15
 nf=1
@@ -401,14 +401,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 1190 2 0 {name=l81 lab=PH2}
 C {devices/lab_pin.sym} 100 1220 0 0 {name=l82 lab=PH1}
 C {devices/lab_pin.sym} 140 1250 2 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 140 1220 2 0 {name=l84 lab=VSS}
-T {PH2 inverter} 180 1180 0 0 0.15 0.15 {}
+T {PH2 inverter. LVT, so it starts to pull PH2 down before the PH1 rise can lift it} 180 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 820 1220 0 0 {name=MD1P
 W=0.55
 L=0.15
@@ -424,7 +424,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 1250 2 0 {name=l85 lab=X1}
-C {devices/lab_pin.sym} 800 1220 0 0 {name=l86 lab=SAMPLE}
+C {devices/lab_pin.sym} 800 1220 0 0 {name=l86 lab=SI}
 C {devices/lab_pin.sym} 840 1190 2 0 {name=l87 lab=VDDA}
 C {devices/lab_pin.sym} 840 1220 2 0 {name=l88 lab=VDDA}
 T {Delay line input inverter} 880 1180 0 0 0.15 0.15 {}
@@ -443,7 +443,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 1190 2 0 {name=l89 lab=X1}
-C {devices/lab_pin.sym} 1500 1220 0 0 {name=l90 lab=SAMPLE}
+C {devices/lab_pin.sym} 1500 1220 0 0 {name=l90 lab=SI}
 C {devices/lab_pin.sym} 1540 1250 2 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1540 1220 2 0 {name=l92 lab=VSS}
 T {Delay line input inverter} 1580 1180 0 0 0.15 0.15 {}
@@ -465,7 +465,7 @@ C {devices/lab_pin.sym} 2240 1190 2 0 {name=l93 lab=X1}
 C {devices/lab_pin.sym} 2200 1220 0 0 {name=l94 lab=VDDA}
 C {devices/lab_pin.sym} 2240 1250 2 0 {name=l95 lab=S1}
 C {devices/lab_pin.sym} 2240 1220 2 0 {name=l96 lab=VSS}
-T {Long-channel pass gate, the R of the delay RC. It keeps the SAMPLE edge off S1} 2280 1180 0 0 0.15 0.15 {}
+T {Long-channel pass gate, the R of the delay RC. It keeps the SI edge off S1} 2280 1180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 1440 0 0 {name=MRPP
 W=0.42
 L=1
@@ -503,7 +503,7 @@ C {devices/lab_pin.sym} 840 1470 2 0 {name=l101 lab=SD}
 C {devices/lab_pin.sym} 800 1440 0 0 {name=l102 lab=S1}
 C {devices/lab_pin.sym} 840 1410 2 0 {name=l103 lab=VDDA}
 C {devices/lab_pin.sym} 840 1440 2 0 {name=l104 lab=VDDA}
-T {Delay line output inverter, SD is SAMPLE delayed by about 0.5 ns} 880 1400 0 0 0.15 0.15 {}
+T {Delay line output inverter, SD is SI delayed by about 0.5 ns} 880 1400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 1440 0 0 {name=MD2N
 W=0.5
 L=0.15
@@ -524,7 +524,7 @@ C {devices/lab_pin.sym} 1540 1470 2 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1540 1440 2 0 {name=l108 lab=VSS}
 T {Delay line output inverter} 1580 1400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2220 1440 0 0 {name=MCGP1
-W=0.5
+W=0.8
 L=0.15
 nf=1
 mult=1
@@ -538,10 +538,10 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2240 1470 2 0 {name=l109 lab=CBG}
-C {devices/lab_pin.sym} 2200 1440 0 0 {name=l110 lab=SAMPLE}
+C {devices/lab_pin.sym} 2200 1440 0 0 {name=l110 lab=SI}
 C {devices/lab_pin.sym} 2240 1410 2 0 {name=l111 lab=VDDA}
 C {devices/lab_pin.sym} 2240 1440 2 0 {name=l112 lab=VDDA}
-T {CBG = nand(SAMPLE, SD): rises with the hold edge, falls only after GATE has risen} 2280 1400 0 0 0.15 0.15 {}
+T {CBG = nand(SI, SD): rises with the hold edge, falls only after GATE has risen. Widened with MCB, so CBG still rises together with SB} 2280 1400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 1660 0 0 {name=MCGP2
 W=0.5
 L=0.15
@@ -581,7 +581,7 @@ C {devices/lab_pin.sym} 840 1690 2 0 {name=l119 lab=CGX}
 C {devices/lab_pin.sym} 840 1660 2 0 {name=l120 lab=VSS}
 T {CBG nand, SD on top so CGX never dips below VSS} 880 1620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 1660 0 0 {name=MCGN2
-W=0.5
+W=0.8
 L=0.15
 nf=1
 mult=1
@@ -595,7 +595,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 1630 2 0 {name=l121 lab=CGX}
-C {devices/lab_pin.sym} 1500 1660 0 0 {name=l122 lab=SAMPLE}
+C {devices/lab_pin.sym} 1500 1660 0 0 {name=l122 lab=SI}
 C {devices/lab_pin.sym} 1540 1690 2 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1540 1660 2 0 {name=l124 lab=VSS}
 T {CBG nand} 1580 1620 0 0 0.15 0.15 {}
@@ -619,3 +619,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2140 0 0 {name=CPH model=cap_mim_m3_1 W=1.
 C {devices/lab_pin.sym} 120 2110 2 0 {name=l133 lab=PH2}
 C {devices/lab_pin.sym} 120 2170 2 0 {name=l134 lab=VSS}
 T {Load on PH2 against coupling overshoot} 160 2100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2140 0 0 {name=MF
+W=0.6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 2110 2 0 {name=l135 lab=SAMPLE}
+C {devices/lab_pin.sym} 800 2140 0 0 {name=l136 lab=SD}
+C {devices/lab_pin.sym} 840 2170 2 0 {name=l137 lab=SI}
+C {devices/lab_pin.sym} 840 2140 2 0 {name=l138 lab=VSS}
+T {Bypasses RS while SD is high, so SI falls with SAMPLE and the hold edge stays sharp. SD falls about 0.5 ns later, so the next rise of SI goes through RS. Kept at 0.6 um, because its channel charge pulls SI below VSS when SD falls} 880 2100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2140 0 0 {name=MCS
+W=7
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 2110 2 0 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 1500 2140 0 0 {name=l140 lab=SI}
+C {devices/lab_pin.sym} 1540 2170 2 0 {name=l141 lab=VSS}
+C {devices/lab_pin.sym} 1540 2140 2 0 {name=l142 lab=VSS}
+T {Gate capacitor on SI, about 60 fF above Vt. It is charged from SAMPLE, not from VDDA} 1580 2100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 2140 0 0 {name=RS L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 2110 2 0 {name=l143 lab=SAMPLE}
+C {devices/lab_pin.sym} 2220 2170 2 0 {name=l144 lab=SI}
+C {devices/lab_pin.sym} 2200 2140 0 0 {name=l145 lab=VSS}
+T {SAMPLE filter, about 10 kohm at tt. With MCS it gives SI a rise time constant of about 0.7 ns, so the inverters on SI no longer kick their outputs past the rails. SAMPLE itself overshoots by about 30 mV at fast_hot and now reaches no gate} 2260 2100 0 0 0.15 0.15 {}

@@ -23,7 +23,7 @@ proc rect {layer x1 y1 x2 y2} {
 proc device {name model x y orient side args} {
     box values 0 0 0 0
     set shift 0
-    if {[string match *cap_mim* $model]} {
+    if {[string match *cap_mim* $model] || [string match *res_* $model]} {
         magic::gencell sky130::$model $name {*}$args
     } else {
         switch $side {
@@ -121,7 +121,7 @@ device XCB sky130_fd_pr__cap_mim_m3_1 9.0 8.3 180 none w 15.5 l 15.5
 # the input-to-output coupling that leaks into the held sample.
 device XMSW sky130_fd_pr__nfet_01v8 23.95 3.2 0 both w 4 l 0.15 nf 4 viasrc -50 viadrn +50
 device XMIN sky130_fd_pr__nfet_01v8 21.6 3.45 0 top w 0.5 l 0.15
-device XMCB sky130_fd_pr__nfet_01v8 19.3 5.75 0 top w 2.5 l 0.15
+device XMCB sky130_fd_pr__nfet_01v8 19.3 5.0 0 top w 4 l 0.15
 device XMGC sky130_fd_pr__nfet_01v8_lvt 24.1 10.2 0 top w 8 l 0.15
 device XMTG sky130_fd_pr__pfet_01v8_hvt 22.3 9.5 0 top w 1 l 0.15
 
@@ -137,29 +137,32 @@ proc place_pmos {name x w {l 0.15}} {
 
 # Place the pump switches at the left end, under their capacitors
 place_nmos XMCT sky130_fd_pr__nfet_01v8_lvt 1.0 1
-place_nmos XMPC sky130_fd_pr__nfet_01v8 2.3 0.42
+place_nmos XMPC sky130_fd_pr__nfet_01v8_lvt 2.3 0.42
 place_nmos XMNB1 sky130_fd_pr__nfet_01v8 3.9 0.42
 place_nmos XMP1 sky130_fd_pr__nfet_01v8 5.5 0.42
 place_nmos XMP2 sky130_fd_pr__nfet_01v8 7.1 0.42
 place_nmos XMNB2 sky130_fd_pr__nfet_01v8 8.7 0.42
 
 # Place the logic as one column per gate, ordered so that at most four
-# signals share the channel at any point
+# signals share the channel at any point. SI, the filtered SAMPLE, runs on t1.
 set columns {
-    IP 10.5  XMIPN 0.5  XMIPP 1
-    I4 11.8  XMI4N 0.5  XMI4P 1
-    D1 15.2  XMD1N 0.42 XMD1P 0.55
-    D2 16.5  XMD2N 0.5  XMD2P 1
-    I0 17.8  XMI0N 0.5  XMI0P 1
-    NB 19.1  XMCGN2 0.5 XMCGP1 0.5
-    NA 20.4  XMCGN1 0.5 XMCGP2 0.5
-    R  21.7  XMKP 0.5   XMRP 1
-    G  23.0  XMGD 1     XMGP 0.42
+    IP 10.5  XMIPN nfet_01v8     0.5  XMIPP 0.42
+    I4 11.8  XMI4N nfet_01v8_lvt 0.5  XMI4P 1
+    D1 15.2  XMD1N nfet_01v8     0.42 XMD1P 0.55
+    D2 16.5  XMD2N nfet_01v8     0.5  XMD2P 1
+    I0 17.8  XMI0N nfet_01v8     0.5  XMI0P 1
+    NB 19.1  XMCGN2 nfet_01v8    0.8  XMCGP1 0.8
+    NA 20.4  XMCGN1 nfet_01v8    0.5  XMCGP2 0.5
+    R  21.7  XMKP nfet_01v8      0.5  XMRP 1
+    G  23.0  XMGD nfet_01v8      1    {} 0
+    N  24.3  XMGN nfet_01v8      1    {} 0
 }
-foreach {column x nmos nmos_width pmos pmos_width} $columns {
+foreach {column x nmos model nmos_width pmos pmos_width} $columns {
     set column_x($column) $x
-    place_nmos $nmos sky130_fd_pr__nfet_01v8 $x $nmos_width
-    place_pmos $pmos $x $pmos_width
+    place_nmos $nmos sky130_fd_pr__$model $x $nmos_width
+    if {$pmos ne ""} {
+        place_pmos $pmos $x $pmos_width
+    }
 }
 
 # Place the long-channel delay gate between the clock inverters and D1
@@ -271,14 +274,21 @@ column $column_x(I0) $t1 $t3
 column $column_x(NB) $t1 $t4 0
 column $column_x(NA) $t2 $t4
 column $column_x(R) $t1 $t2
-column $column_x(G) $t3 $t1
-foreach {column nmos_width pmos_width} {IP 0.5 1 I4 0.5 1 D1 0.42 0.55 D2 0.5 1 I0 0.5 1 NB 0.5 0.5 G 1 0.42} {
+# Gate pull-down and MID clamp. MID leaves on t4, so that t1 can carry SI
+# on to the XMGN gate.
+gate_line $column_x(G) $t3
+drain_up $column_x(G) $t4
+gate_line $column_x(N) $t1
+rect metal1 [expr {$column_x(G) + 0.485}] [expr {$nmos_top - 0.2}] [expr {$column_x(N) - 0.105}] $nmos_top
+drain_up $column_x(N) $vdda_track
+foreach {column nmos_width pmos_width} {IP 0.5 0.42 I4 0.5 1 D1 0.42 0.55 D2 0.5 1 I0 0.5 1 NB 0.8 0.8} {
     nmos_source $column_x($column) $nmos_width
     pmos_source $column_x($column) $pmos_width
 }
 foreach {column pmos_width} {NA 0.5 R 1} {
     pmos_source $column_x($column) $pmos_width
 }
+nmos_source $column_x(G) 1
 
 # NAND series node
 rect metal1 19.205 17.2 19.435 17.7
@@ -303,16 +313,16 @@ via1 13.985 $vss_track
 
 # Channel tracks
 track $t1 0.84 7.26
-track $t1 10.34 21.86
-track $t1 23.44 24.07
+track $t1 10.34 24.46
 track $t2 1.51 8.26
 track $t2 14.415 15.96
-track $t2 16.94 20.56
+track $t2 16.94 21.0
 track $t3 8.46 11.96
 track $t3 12.665 16.66
 track $t3 18.24 23.16
 track $t4 0.61 12.56
 track $t4 19.11 21.16
+track $t4 23.44 24.07
 
 # Take CTOP to the pump switches through the top edge of the boost capacitor.
 # Metal 3 must keep 1.34 um from any capacitor plate that it does not belong
@@ -371,8 +381,8 @@ rect metal3 20.15 3.2 20.45 18.015
 via2 22.3 $t2
 rect metal3 22.15 10.3 22.45 [expr {$t2 + 0.165}]
 via_stack 22.3 10.45
-via2 23.88 $t1
-rect metal3 23.73 13.8 24.03 [expr {$t1 + 0.165}]
+via2 23.88 $t4
+rect metal3 23.73 13.8 24.03 [expr {$t4 + 0.165}]
 via_stack 23.88 13.8
 via2 19.3 $t4
 rect metal3 19.15 7.4 19.45 [expr {$t4 + 0.165}]
@@ -413,6 +423,76 @@ via3 14.0 20.55
 rect metal3 13.79 20.035 14.21 20.71
 via2 14.0 $t3
 
+# SAMPLE filter band above the PMOS row. Only XRS and XMF touch SAMPLE.
+set band_top 29.05
+set rs_y 24.7
+set band_y 27.0
+
+# Place a generated device by the centre of its cell, for the band devices
+# that are turned on their side
+proc place_raw {name model x y orient args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Write the GDS before any drc(full) check in the same Magic session. A gds
+# write after that check drops the RPM implant of XRS, and LVS then reads it
+# as a generic poly resistor.
+place_raw XRS sky130_fd_pr__res_high_po_0p35 17.0 $rs_y 90 l 10 guard 0
+place_raw XMCS sky130_fd_pr__nfet_01v8 14.0 [expr {$band_y + 0.35}] 90 w 7 l 1 topc 1 botc 0 guard 0
+place_raw XMF sky130_fd_pr__nfet_01v8 22.0 $band_y 270 w 0.6 l 0.15 topc 1 botc 0 guard 0
+
+# Ring the band devices with p+ and strap the ring to VSS
+ring ptap 9.6 [expr {$band_y - 1.0}] 23.3 [expr {$band_y + 1.7}]
+strap 10.2 [expr {$band_y - 1.085}] 17.8 [expr {$band_y - 0.915}]
+strap 10.2 [expr {$band_y + 1.615}] 19.3 [expr {$band_y + 1.785}]
+strap 23.215 [expr {$band_y - 0.4}] 23.385 [expr {$band_y + 1.3}]
+
+# XMCS plates to the ring
+set mcs_y [expr {$band_y + 0.35}]
+rect metal1 10.0 [expr {$mcs_y - 0.76}] 10.345 [expr {$mcs_y - 0.53}]
+rect metal1 10.0 [expr {$mcs_y + 0.53}] 10.345 [expr {$mcs_y + 0.76}]
+rect metal1 10.0 [expr {$band_y - 1.145}] 10.23 [expr {$band_y + 1.845}]
+foreach x {12.0 16.0} {
+    rect metal1 [expr {$x - 0.115}] [expr {$mcs_y + 0.53}] [expr {$x + 0.115}] [expr {$band_y + 1.7}]
+    rect metal1 [expr {$x - 0.115}] [expr {$band_y - 1.0}] [expr {$x + 0.115}] [expr {$mcs_y - 0.53}]
+}
+
+# VSS up from the logic track on the right edge
+via2 25.5 $vss_track
+rect metal3 25.35 [expr {$vss_track - 0.165}] 25.65 [expr {$band_y + 0.865}]
+via_stack 25.5 [expr {$band_y + 0.7}]
+rect metal1 23.3 [expr {$band_y + 0.585}] 25.63 [expr {$band_y + 0.815}]
+
+# SI up from t1, onto the XRS end, XMF and the XMCS gate
+via2 23.0 $t1
+rect metal3 22.85 [expr {$t1 - 0.165}] 23.15 [expr {$rs_y + 0.165}]
+via_stack 23.0 $rs_y
+rect metal1 22.2 [expr {$rs_y + 0.125}] 22.43 [expr {$band_y - 0.335}]
+via1 17.62 $mcs_y
+rect metal2 17.49 25.07 17.75 [expr {$mcs_y + 0.13}]
+rect metal2 17.49 25.07 23.13 25.33
+rect metal2 22.87 [expr {$rs_y - 0.13}] 23.13 25.33
+
+# SD up from t2 onto the XMF gate
+via2 20.8 $t2
+rect metal3 20.65 [expr {$t2 - 0.165}] 20.95 [expr {$band_y + 0.165}]
+via_stack 20.8 $band_y
+rect metal1 20.8 [expr {$band_y - 0.12}] 21.58 [expr {$band_y + 0.12}]
+
+# SAMPLE from the pin onto the XRS end and the XMF drain
+via1 10.9 $rs_y
+rect metal2 10.77 [expr {$rs_y - 0.13}] 11.03 $band_top
+via1 22.3 [expr {$band_y + 0.25}]
+rect metal2 22.14 [expr {$band_y + 0.12}] 22.46 [expr {$band_y + 1.83}]
+rect metal2 10.77 [expr {$band_y + 1.57}] 22.46 [expr {$band_y + 1.83}]
+
 # Pins
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -422,12 +502,9 @@ proc pin {name layer x1 y1 x2 y2} {
 pin VIN metal2 0 1.4 0.5 2.6
 pin VOUT metal2 25.2 3.4 25.7 4.8
 pin VSS metal1 21.0 0 22.0 0.45
-rect metal3 10.75 [expr {$t1 - 0.165}] 11.05 25.31
-via2 10.9 $t1
-via2 10.9 25.1
-pin SAMPLE metal2 10.65 24.96 11.15 25.31
-rect metal1 19.8 23.1 20.4 25.31
-pin VDDA metal1 19.8 24.8 20.4 25.31
+pin SAMPLE metal2 10.65 [expr {$band_top - 0.35}] 11.15 $band_top
+rect metal1 19.8 23.1 20.4 $band_top
+pin VDDA metal1 19.8 [expr {$band_top - 0.51}] 20.4 $band_top
 
 select top cell
 save scira_bootstrap
