@@ -8,6 +8,9 @@
 .include ../cells/scira_adc.spice
 .param vdd=1.8 vref=1.2
 .options reltol=1e-4 vntol=1u abstol=1p
+* KLU runs these transients about a fifth faster than Sparse. No deck that
+* includes this harness runs .noise, which KLU would break.
+.options klu
 
 * supplies through 1 ohm, reference through 10 ohm, all ramping from 0 V
 vdda vdda_src 0 pwl(0 0 200n {vdd})

@@ -53,3 +53,22 @@ In a design run of the sampler bench at slow_cold the first held sample after po
 ## Offset bench on the core
 - After the bench moved to the core, a vector named `span` read from a saved node was shadowed by that node's waveform in every later plot, so the search bounds of the second common mode carried over from the first and two of two samples reported offsets of 2 and 3 V at 0.15 and 0.02 V common mode (design run at tt). Fix: the control vector is named search_span and the operating point's plot is dropped.
 - The vectors set after an `op` lived in its plot and vanished at the first transient. Fix: read the settings into control variables and drop the plot before any vector is set.
+
+## Switch layout
+Design runs of the sampler bench on the extracted switch, with `signoff sim` and a scratch configuration, outside CI.
+- The kit's generator takes the width of one finger, so `w 16 nf 4` drew the main switch four times too wide. Fix: `w 4 nf 4`.
+- The generator silently raises a MIM capacitor to 2 um, so the 1.5 um pump and delay capacitors came out too large. Fix: pass `wmin 1.5 lmin 1.5`.
+- Interleaved source and drain metal put 3.07 fF between VIN and VOUT and doubled the hold droop (0.80 mV at tt, 1.0 mV at fast_hot). Fix: metal 1 covers half of each strip, 1.54 fF, droop 0.40 and 0.51 mV.
+- The PH1 and PH2 tracks side by side pushed the pump inverter to 1.964 V at fast_hot. Fix: the pump capacitors were reordered, cutting that coupling from 1.39 to 0.79 fF.
+- Other first cuts failed DRC (metal 3 within 1.34 um of a capacitor plate, drains shorted to the SAMPLE track, two guard rings sharing an edge, metal 2 notches, an implant past the cell edge) and were redrawn.
+
+## Device stress at fast_hot
+With the wire-load estimates gone and SAMPLE from the ADC's own buffer, the largest terminal voltage of the switch at fast_hot read 1.983 V on the schematic and 1.979 V on the extracted switch (sampler bench, design runs), over the 1.95 V rule. Cause: the sharp SAMPLE edge kicked the outputs of the inverters that it drives 50 to 80 mV past VDDA through their gate-drain capacitance before they switched, and at 1.9 V there are only 50 mV of room. Fix: SAMPLE reaches the switch's gates through a 10 kohm poly resistor with a 60 fF gate capacitor (net SI), bypassed while SD is high so that the hold edge stays sharp, an NMOS clamp on MID in place of the PMOS, a wider bottom-plate pull-down and adjusted pump inverters. The worst is now 1.931 V extracted at fast_hot. Tried and dropped: filtering both edges of SAMPLE (SFDR fell from 92 to 77 dB), an LVT gate pull-down (XMTG saw 1.94 V at slow_cold), a narrower XMTG (2.13 V at slow_cold), long-channel XMKP or XMCGN2 (SI reached 1.98 V), PH2 from SD (the pump swing fell by 0.5 V), a 2 um or LVT clamp on MID (20 to 90 fJ more per sample). The boosted gate now sits 20 to 30 mV lower, which raises Ron by about 3%.
+
+A Magic session that runs the full DRC style before `gds write` drops the RPM implant of the poly resistor, so LVS reads a generic poly resistor. The layout scripts write the GDS without running DRC first.
+
+## Comparator layout
+- With a gate contact left out, the kit centres a device on its lopsided bounding box, so its gates landed off the intended position and the diffusion hit the guard ring. Fix: place each device by the centre of its gate area.
+- The extracted comparator answered OUTP high in every decision (wrong 8, hold_errors 16 at tt) while the schematic was right. Cause: uneven couplings of a few hundredths of a femtofarad on the latch nodes and up to 0.55 fF between the input lines and the pair drains, from trunks of unequal length and clock lines beside one latch node only. Fix: every paired net is drawn as an exact mirror, with VSS and VDDA shields.
+- Extraction raised the comparator's delay at slow_cold from 3.78 to 5.79 ns with the 1.2 um tail. Nearly all of it is wiring capacitance (3.57 ns with the wiring removed). Drawing the pair and latch strips on local interconnect gained only 0.09 ns. A 1.6 um tail gave 4.81 ns but an offset shift of 0.536 LSB in one of 8 mismatch samples, over the 0.5 LSB row. Fix: a 1.4 um tail, 0.452 LSB worst shift in the same samples (design runs at tt with `signoff sim`).
+- Once the comparator bench primed the switches like the logic does, the top plates held the 0.6 V common mode exactly and the delay at slow_cold rose to 5.97 ns on the extracted core (design run of the comparator bench under signoff/scira_core.toml); before, an unprimed switch had left them at 0.515 V, where the PMOS pair is faster. Driving CLKC with the clkbuf_4 that drives it in the ADC gave 5.94 ns. The margin to 6 ns is 1%. A faster tail costs offset shift, so the comparator needs a redesign to win margin back (open).
