@@ -99,7 +99,7 @@ while run < 6
   * latch PMOS devices conduct from then on, so the input pair's charge on xp and
   * xn is handed to the latch. The pair keeps steering current after that, so
   * this short window gives an upper estimate of the noise.
-  tran 5p 34n 0 5p
+  tran 5p 46n 0 5p
   let supply = 0
   meas tran supply find v(vdda) at=28n
   if supply < 1

@@ -3,7 +3,8 @@ SCIRA design review
 
 The plan was reviewed before any circuit was designed, by reading and
 arithmetic against the specification and the locked limits. A second reading
-of the plan added R11 and R12. Each finding below gives the failing case, its
+of the plan added R11 and R12. Since the core was drawn, every row on the
+switches or the comparator is measured on the extracted core. Each finding below gives the failing case, its
 severity, the fix and the test or run that covers it. "Covered" means that the
 named test or run exists and runs in CI now; "waits" names the part that is
 still to be built, and the row stays in signoff/pending until then.
@@ -40,8 +41,9 @@ still to be built, and the row stays in signoff/pending until then.
      - 10-bit pair offset sigma at most 5 mV (W x L at least 2.7 um2 each),
        counted with the parasitic inside 23 mV.
      - Covered: static_error_mismatch (8 samples) and static_end_codes, which
-       fails if an end level reads 0 or 1023. The 200-sample offset run
-       outside CI is not built yet.
+       fails if an end level reads 0 or 1023. ``make offset-sigma`` runs 200
+       samples of each pair outside CI; the crossings record gives the
+       result.
    * - R4
      - The decision was captured on the edge that resets the comparator, so
        at ff every decision could read low.
@@ -86,7 +88,9 @@ still to be built, and the row stays in signoff/pending until then.
        could land with CI green.
      - medium
      - signoff/scira_core.toml of kind analog with DRC, LVS and extraction.
-     - Waits for the drawn core.
+     - Covered: signoff/scira_core.toml runs DRC, LVS, extraction and
+       comparator_delay on the core alone in CI, and its planted fault (a
+       contact left out of the layout script) must fail lvs.
    * - R10
      - The comparator bench stopped at 0.05 V common mode, above the last
        decisions.
