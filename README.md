@@ -13,16 +13,16 @@ The input is sampled on the top plates of two binary MIM arrays through bootstra
 
 ## Results
 
-Every figure below comes from one local run of `signoff run signoff/scira.toml` on commit e65d26f, on the schematic netlists with estimated wire loads. The worst corner is given, over tt, slow_cold and fast_hot, and over 8 fixed-seed mismatch samples at tt where the row has them. Nothing is extracted from a layout yet.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 8f89d72 (the CI run), with the core (both switches and the comparator) extracted from its layout and the arrays, drivers and kit cells as schematics, unless the row says otherwise. The worst corner is given, over tt, slow_cold and fast_hot, and over 8 fixed-seed mismatch samples at tt where the row has them.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| static_error: 8 levels over 95% of full scale, 10-bit, after an endpoint fit | at most 1.5 LSB | 0.71 LSB | slow_cold | met |
-| static_error_mismatch: the same, 8 mismatch samples | at most 1.5 LSB | 0.72 LSB | tt, sample 2 | met |
-| function_tt: whole circuit from power-up, both modes | at most 1.5 LSB | 0.20 LSB | tt | met |
+| static_error: 8 levels over 95% of full scale, 10-bit, after an endpoint fit | at most 1.5 LSB | 0.85 LSB | fast_hot | met |
+| static_error_mismatch: the same, 8 mismatch samples | at most 1.5 LSB | 0.86 LSB | tt, sample 6 | met |
+| function_tt: whole circuit from power-up, both modes | at most 1.5 LSB | 0.45 LSB | tt | met |
 | function: the same at every corner | at most 1.5 LSB | 1.00 LSB | fast_hot | met |
-| comparator_delay: 0.5 mV overdrive, 10-bit setting | at most 6 ns | 4.57 ns | slow_cold | met |
-| sampler_sfdr: held samples, near-Nyquist input | at least 68 dB | 89.0 dB | fast_hot | met |
+| comparator_delay: 0.5 mV overdrive, 10-bit setting, extracted | at most 6 ns | 5.93 ns | slow_cold | met, 1% margin |
+| sampler_sfdr: held samples, near-Nyquist input, extracted | at least 68 dB | 85.2 dB | fast_hot | met |
 | sndr_10b, sndr_8b, model_agreement | 55 dB, 46 dB, 1 LSB | not built | | pending: model |
 | power_10b, energy_ratio_8b, power_8b (stretch) | 80 uW, 65%, 60 uW | analog part only | tt | pending: routed logic |
 | logic_bench, logic_reset, flow rows | | not built | | pending |
@@ -33,15 +33,22 @@ The project's own rows, from the same run:
 |---|---|---|
 | static_end_codes: end levels reading 0 or 1023 | 0 | 0 |
 | static_transfer, function_transfer: slope, offset or clipped code out of bounds | 0 | 0 |
+| function_first_code: first code after power-up and after a mid-run reset, against the fit | at most 1.5 LSB | 1 LSB (fast_hot) |
 | function_modes: codes whose DMODE is wrong | 0 | 0 |
 | function_overrange: 105% levels not reading exactly 0 and 1023 | 0 | 0 |
 | comparator_decisions, comparator_hold | 0 | 0 |
-| comparator_offset_shift: offset change from 0.6 V to 20 mV common mode, 8 mismatch samples | at most 0.5 LSB | 0.34 LSB |
+| comparator_offset_shift: offset change from 0.6 V to 20 mV common mode, 8 mismatch samples | at most 0.5 LSB | 0.27 LSB |
+| sampler_stress: largest abs(Vgs), abs(Vgd) or abs(Vds) of the switches | at most 1.95 V | 1.931 V (fast_hot) |
 | driver_settling: MSB plate 15 ns after its edge | at most 0.25 LSB | 0.011 LSB |
+| comparator_noise_10b, comparator_noise_8b: input-referred noise, .noise estimate | 600 uV, 1200 uV | see below |
 
-The analog power at tt in the same run is 8.0 uW in 10-bit mode (5.7 uW from VDDA, 2.3 uW from VREF) and 10.9 uW in 8-bit mode, or 8.0 pJ and 5.4 pJ per conversion. The logic's energy is not counted yet: the power rows wait for the routed netlist. The comparator takes 0.55 pJ per 10-bit decision and 0.36 pJ per 8-bit decision at tt, and the sampling switch 0.36 pJ per sample.
+The noise bench gave no figure at slow_cold in the CI run, because its transient stopped before the 8-bit pair's integration window ended there. With the window lengthened (commit 1de9311), a design run of the noise bench at slow_cold gave 123.5 uV for the 10-bit pair and 174.4 uV for the 8-bit pair, and the CI run gave at most 168.3 and 267.4 uV at tt. The noise is an estimate from .noise at an integration point of the comparator, weighted with the input pair's integration window, because ngspice has no periodic noise analysis.
 
-The whole sign-off run took 12 minutes of wall time and 84 CPU minutes on 8 cores. One whole-circuit static run at tt (9.65 us of simulated time) takes about 4 CPU minutes.
+The drawn core is 5219 um2 with 494 fF of extracted wiring capacitance (scira_core.wiring_fF, from `signoff run signoff/scira_core.toml --only drc,lvs,pex` on commit 46da379). DRC and LVS are clean in the CI run. The crossings of the corners and the comparator's offset sigma are recorded in doc/crossings.md.
+
+![Core layout](doc/scira_core_layout.png)
+
+The switches sit on either side of the comparator, the N switch drawn as the mirror image of the P switch. Each input pair of the comparator is common-centroid with dummies, and the latch is mirror-symmetric about the comparator's axis.
 
 ## Using it
 

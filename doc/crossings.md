@@ -32,4 +32,9 @@ Every block works at every crossing and meets its rows there, and the whole circ
 
 `make offset-sigma` searches the comparator's offset at 0.6 V common mode in fixed-seed mismatch samples at typical, for each input pair, and scripts/offset_sigma.py gives the sample standard deviation. The search takes two rounds of eight levels, which resolves the offset to about 1 mV.
 
-OFFSET_ROWS
+| Pair | Budget | Samples | Core | Sigma | Mean | Range |
+|---|---|---|---|---|---|---|
+| 10-bit | 5 mV | 198 of 200 | extracted | 4.05 mV | -0.04 mV | -10.6 to 13.2 mV |
+| 8-bit | 10 mV | 44 of 200 | schematic | 8.81 mV | -0.78 mV | -17.7 to 22.8 mV |
+
+Both pairs are inside their budgets, but neither run is complete. The 10-bit run (`signoff sim signoff/scira.toml comparator_offset --corner tt --samples 200 -j 4 --at cm_count=1 --at rounds=2`, on commit 45006ef with the switch of that commit) finished 198 samples, and two were cut by signoff's 30-minute limit after being held back in priority behind a CI run. The 8-bit run was started on the schematic core to save time (the same command with `--schematic --at sel=1 -j 3`) and was stopped after 44 samples, when the session ran short of CPU time. Rerun `make offset-sigma` on an idle machine to complete both.
