@@ -40,9 +40,11 @@ The project's own rows, from the same run:
 | comparator_offset_shift: offset change from 0.6 V to 20 mV common mode, 8 mismatch samples | at most 0.5 LSB | 0.27 LSB |
 | sampler_stress: largest abs(Vgs), abs(Vgd) or abs(Vds) of the switches | at most 1.95 V | 1.931 V (fast_hot) |
 | driver_settling: MSB plate 15 ns after its edge | at most 0.25 LSB | 0.011 LSB |
-| comparator_noise_10b, comparator_noise_8b: input-referred noise, .noise estimate | 600 uV, 1200 uV | see below |
+| comparator_noise_10b, comparator_noise_8b: input-referred noise, .noise estimate | 600 uV, 1200 uV | 217 uV, 372 uV (fast_hot, see below) |
 
-The noise bench gave no figure at slow_cold in the CI run, because its transient stopped before the 8-bit pair's integration window ended there. With the window lengthened (commit 1de9311), a design run of the noise bench at slow_cold gave 123.5 uV for the 10-bit pair and 174.4 uV for the 8-bit pair, and the CI run gave at most 168.3 and 267.4 uV at tt. The noise is an estimate from .noise at an integration point of the comparator, weighted with the input pair's integration window, because ngspice has no periodic noise analysis.
+The noise bench gave no figure at slow_cold in the CI run, because its transient stopped before the 8-bit pair's integration window ended there. With the window lengthened, the noise bench alone on a fresh clone of commit 0377d53 (`signoff sim signoff/scira.toml comparator_noise --corner tt,slow_cold,fast_hot`) gave at most 217.1 uV for the 10-bit pair and 372.2 uV for the 8-bit pair, both at fast_hot, with no failed case. The noise is an estimate from .noise at an integration point of the comparator, weighted with the input pair's integration window, because ngspice has no periodic noise analysis.
+
+The CI run took 61 minutes of wall time and 288 CPU minutes (17,138 s of user and 109 s of system time), on 8 cores that were also running the crossings and the offset sweep. At about 36 minutes of CPU-bound wall time on 8 cores it misses the 30-minute aim, and it was 105 CPU minutes before the core was drawn. One whole-circuit static run with the extracted core takes over 10 CPU minutes at tt, against about 4 on the schematic core, so the whole-circuit benches now cost most of the time. KLU, which the whole-ADC benches now use, took a fifth off a conversion run (design run of the convert bench); cutting further is open.
 
 The drawn core is 5219 um2 with 494 fF of extracted wiring capacitance (scira_core.wiring_fF, from `signoff run signoff/scira_core.toml --only drc,lvs,pex` on commit 46da379). DRC and LVS are clean in the CI run. The crossings of the corners and the comparator's offset sigma are recorded in doc/crossings.md.
 
