@@ -58,7 +58,7 @@ You need the sign-off command `signoff`, which judges every figure against the s
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view (the xschem netlists, the core's layout and the Icarus image of the logic) and runs two whole conversions at typical, printing their codes |
+| `make` | Builds every view (the xschem netlists, the core's layout and the Icarus image of the logic) and runs two whole conversions at typical, printing the code of the second (the first primes the switches) |
 | `make check` | Runs the script tests, the directed RTL test and `signoff run` on each configuration in signoff/ |
 | `make crossings` | Runs the comparator, sampler, driver and function benches once at the four crossings of the corners, with logs in build/crossings/ (about an hour of CPU time, outside CI) |
 | `make offset-sigma` | Runs 200 fixed-seed mismatch samples of the comparator offset for each input pair at typical and prints each sigma (outside CI) |
