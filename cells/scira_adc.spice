@@ -41,44 +41,40 @@ xbon OUTN VSS VSS VDDD VDDD outn_b sky130_fd_sc_hd__buf_2
 * The d_cosim model scira_ctrl_dut is declared by the testbench, which names the Icarus image.
 abin [clk_b rstn_b mode8_b outp_b outn_b] [clk_x rstn_x mode8_x outp_x outn_x] scira_bridge_in
 actl [clk_x rstn_x mode8_x outp_x outn_x] [sample_x clkc_x sel8_x dp8_x dp7_x dp6_x dp5_x dp4_x dp3_x dp2_x dp1_x dp0_x dn8_x dn7_x dn6_x dn5_x dn4_x dn3_x dn2_x dn1_x dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x dmode_x dvalid_x] scira_ctrl_dut
-about [sample_x clkc_x sel8_x dp8_x dp7_x dp6_x dp5_x dp4_x dp3_x dp2_x dp1_x dp0_x dn8_x dn7_x dn6_x dn5_x dn4_x dn3_x dn2_x dn1_x dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x dmode_x dvalid_x] [sample_d clkc_d sel8_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dmode_d dvalid_d] scira_bridge_out
+about [sample_x clkc_x sel8_x] [sample_d clkc_d sel8_d] scira_bridge_out
+* The plate bridge inverts, because each driver input is reached through a kit
+* inverter.
+aplate [dp8_x dp7_x dp6_x dp5_x dp4_x dp3_x dp2_x dp1_x dp0_x dn8_x dn7_x dn6_x dn5_x dn4_x dn3_x dn2_x dn1_x dn0_x] [dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d] scira_bridge_inv
+* The codes go to the pins straight from the bridge. No analog block reads
+* them, so kit buffers there would only slow every whole-circuit run.
+apins [dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x dmode_x dvalid_x] [DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DMODE DVALID] scira_bridge_pin
 .model scira_bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model scira_bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model scira_bridge_inv dac_bridge out_low={vdd} out_high=0 t_rise=100p t_fall=100p
+.model scira_bridge_pin dac_bridge out_low=0 out_high={vdd} t_rise=300p t_fall=300p
 
 * logic outputs through kit cells
 xbsam sample_d VSS VSS VDDD VDDD SAMPLE sky130_fd_sc_hd__buf_4
 xbclc clkc_d VSS VSS VDDD VDDD CLKC sky130_fd_sc_hd__clkbuf_4
 xbsel sel8_d VSS VSS VDDD VDDD SEL8 sky130_fd_sc_hd__buf_2
-xbdp8 dp8_d VSS VSS VDDD VDDD DRVP8 sky130_fd_sc_hd__buf_2
-xbdp7 dp7_d VSS VSS VDDD VDDD DRVP7 sky130_fd_sc_hd__buf_2
-xbdp6 dp6_d VSS VSS VDDD VDDD DRVP6 sky130_fd_sc_hd__buf_2
-xbdp5 dp5_d VSS VSS VDDD VDDD DRVP5 sky130_fd_sc_hd__buf_2
-xbdp4 dp4_d VSS VSS VDDD VDDD DRVP4 sky130_fd_sc_hd__buf_2
-xbdp3 dp3_d VSS VSS VDDD VDDD DRVP3 sky130_fd_sc_hd__buf_2
-xbdp2 dp2_d VSS VSS VDDD VDDD DRVP2 sky130_fd_sc_hd__buf_2
-xbdp1 dp1_d VSS VSS VDDD VDDD DRVP1 sky130_fd_sc_hd__buf_2
-xbdp0 dp0_d VSS VSS VDDD VDDD DRVP0 sky130_fd_sc_hd__buf_2
-xbdn8 dn8_d VSS VSS VDDD VDDD DRVN8 sky130_fd_sc_hd__buf_2
-xbdn7 dn7_d VSS VSS VDDD VDDD DRVN7 sky130_fd_sc_hd__buf_2
-xbdn6 dn6_d VSS VSS VDDD VDDD DRVN6 sky130_fd_sc_hd__buf_2
-xbdn5 dn5_d VSS VSS VDDD VDDD DRVN5 sky130_fd_sc_hd__buf_2
-xbdn4 dn4_d VSS VSS VDDD VDDD DRVN4 sky130_fd_sc_hd__buf_2
-xbdn3 dn3_d VSS VSS VDDD VDDD DRVN3 sky130_fd_sc_hd__buf_2
-xbdn2 dn2_d VSS VSS VDDD VDDD DRVN2 sky130_fd_sc_hd__buf_2
-xbdn1 dn1_d VSS VSS VDDD VDDD DRVN1 sky130_fd_sc_hd__buf_2
-xbdn0 dn0_d VSS VSS VDDD VDDD DRVN0 sky130_fd_sc_hd__buf_2
-xbo9 dout9_d VSS VSS VDDD VDDD DOUT9 sky130_fd_sc_hd__buf_2
-xbo8 dout8_d VSS VSS VDDD VDDD DOUT8 sky130_fd_sc_hd__buf_2
-xbo7 dout7_d VSS VSS VDDD VDDD DOUT7 sky130_fd_sc_hd__buf_2
-xbo6 dout6_d VSS VSS VDDD VDDD DOUT6 sky130_fd_sc_hd__buf_2
-xbo5 dout5_d VSS VSS VDDD VDDD DOUT5 sky130_fd_sc_hd__buf_2
-xbo4 dout4_d VSS VSS VDDD VDDD DOUT4 sky130_fd_sc_hd__buf_2
-xbo3 dout3_d VSS VSS VDDD VDDD DOUT3 sky130_fd_sc_hd__buf_2
-xbo2 dout2_d VSS VSS VDDD VDDD DOUT2 sky130_fd_sc_hd__buf_2
-xbo1 dout1_d VSS VSS VDDD VDDD DOUT1 sky130_fd_sc_hd__buf_2
-xbo0 dout0_d VSS VSS VDDD VDDD DOUT0 sky130_fd_sc_hd__buf_2
-xbdm dmode_d VSS VSS VDDD VDDD DMODE sky130_fd_sc_hd__buf_2
-xbdv dvalid_d VSS VSS VDDD VDDD DVALID sky130_fd_sc_hd__buf_2
+xbdp8 dp8_d VSS VSS VDDD VDDD DRVP8 sky130_fd_sc_hd__inv_1
+xbdp7 dp7_d VSS VSS VDDD VDDD DRVP7 sky130_fd_sc_hd__inv_1
+xbdp6 dp6_d VSS VSS VDDD VDDD DRVP6 sky130_fd_sc_hd__inv_1
+xbdp5 dp5_d VSS VSS VDDD VDDD DRVP5 sky130_fd_sc_hd__inv_1
+xbdp4 dp4_d VSS VSS VDDD VDDD DRVP4 sky130_fd_sc_hd__inv_1
+xbdp3 dp3_d VSS VSS VDDD VDDD DRVP3 sky130_fd_sc_hd__inv_1
+xbdp2 dp2_d VSS VSS VDDD VDDD DRVP2 sky130_fd_sc_hd__inv_1
+xbdp1 dp1_d VSS VSS VDDD VDDD DRVP1 sky130_fd_sc_hd__inv_1
+xbdp0 dp0_d VSS VSS VDDD VDDD DRVP0 sky130_fd_sc_hd__inv_1
+xbdn8 dn8_d VSS VSS VDDD VDDD DRVN8 sky130_fd_sc_hd__inv_1
+xbdn7 dn7_d VSS VSS VDDD VDDD DRVN7 sky130_fd_sc_hd__inv_1
+xbdn6 dn6_d VSS VSS VDDD VDDD DRVN6 sky130_fd_sc_hd__inv_1
+xbdn5 dn5_d VSS VSS VDDD VDDD DRVN5 sky130_fd_sc_hd__inv_1
+xbdn4 dn4_d VSS VSS VDDD VDDD DRVN4 sky130_fd_sc_hd__inv_1
+xbdn3 dn3_d VSS VSS VDDD VDDD DRVN3 sky130_fd_sc_hd__inv_1
+xbdn2 dn2_d VSS VSS VDDD VDDD DRVN2 sky130_fd_sc_hd__inv_1
+xbdn1 dn1_d VSS VSS VDDD VDDD DRVN1 sky130_fd_sc_hd__inv_1
+xbdn0 dn0_d VSS VSS VDDD VDDD DRVN0 sky130_fd_sc_hd__inv_1
 
 * estimated wire loads of the routes from the logic to the core, about 150 um
 * of met1/met2 each
