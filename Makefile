@@ -45,10 +45,29 @@ $(LAYOUT): layout/scira_core.tcl layout/scira_bootstrap.tcl layout/scira_compara
 pictures: $(LAYOUT)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/scira_core_layout.png
 
-# Compile the conversion control for ngspice's d_cosim
-$(COSIM): rtl/scira_ctrl.sv
+# OpenROAD flow of the conversion control
+# The stock flow places and routes the logic on sky130hd. Its routed netlist
+# runs in the whole-ADC benches, so every view waits for it.
+ROUTED := $(BUILD)/flow/results/sky130hd/scira_ctrl/base/6_final.v
+FLOW_INPUTS := rtl/scira_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl \
+  flow/corner_sta.tcl flow/run.sh
+
+.PHONY: flow
+
+flow: $(ROUTED)
+
+$(ROUTED): $(FLOW_INPUTS)
+	bash flow/run.sh
+
+# Compile the routed conversion control for ngspice's d_cosim, renamed behind
+# a wrapper that keeps the RTL's port order
+$(COSIM): $(ROUTED) flow/scira_ctrl_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s scira_ctrl -o $@ rtl/scira_ctrl.sv \
+	sed 's/^module scira_ctrl (/module scira_ctrl_routed (/' $(ROUTED) > $(BUILD)/rtl/scira_ctrl_routed.v
+	@grep -q '^module scira_ctrl_routed (' $(BUILD)/rtl/scira_ctrl_routed.v \
+	  || { echo "no module scira_ctrl in $(ROUTED)"; exit 1; }
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s scira_ctrl -o $@ \
+	  flow/scira_ctrl_cosim.sv $(BUILD)/rtl/scira_ctrl_routed.v \
 	  -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # Run one whole conversion at typical and print its codes
@@ -92,6 +111,8 @@ crossing-%: views
 # Offset sigma of each input pair at 0.6 V common mode, from fixed-seed
 # mismatch samples at typical; logs go to build/offset/. Two search rounds
 # resolve the offset to about 1 mV, which is enough for a sigma of 5 mV.
+# signoff sim exits non-zero here, because the offset-shift row needs all four
+# common modes; offset_sigma.py then counts and reads every sample's log.
 OFFSET_SAMPLES := 200
 OFFSET_AT := --at cm_count=1 --at rounds=2
 OFFSET_JOBS ?= 4
@@ -99,10 +120,10 @@ OFFSET_RUNS := $(BUILD)/signoff/scira.sim.comparator_offset/spec/comparator_offs
 
 offset-sigma: views
 	@rm -rf $(BUILD)/offset && mkdir -p $(BUILD)/offset/pair_10b $(BUILD)/offset/pair_8b
-	signoff sim signoff/scira.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	-signoff sim signoff/scira.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	  $(OFFSET_AT) > $(BUILD)/offset/pair_10b.log 2>&1
 	for run in $(OFFSET_RUNS)/*sample_*; do cp $$run/run.log $(BUILD)/offset/pair_10b/$${run##*/}.log; done
-	signoff sim signoff/scira.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	-signoff sim signoff/scira.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	  $(OFFSET_AT) --at sel=1 > $(BUILD)/offset/pair_8b.log 2>&1
 	for run in $(OFFSET_RUNS)/*sample_*; do cp $$run/run.log $(BUILD)/offset/pair_8b/$${run##*/}.log; done
 	python3 scripts/offset_sigma.py --samples $(OFFSET_SAMPLES) \
