@@ -86,10 +86,18 @@ test-rtl:
 # Run every configuration, even after one has failed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, so that the drawn core's short run
+# fills cores that the long one leaves idle; each log is printed once done.
 signoff: views
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@jobs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config started, log in $(BUILD)/signoff_$$name.log"; \
+	  signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  echo "== signoff run signoff/$${job#*:}.toml"; \
+	  cat $(BUILD)/signoff_$${job#*:}.log; \
 	done; exit $$status
 
 # Run each block's shortest bench and one whole conversion run at the crossings

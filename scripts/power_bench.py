@@ -20,7 +20,8 @@ CONVERSION_US = {"10b": 1.0, "8b": 0.5}
 
 ANALOG = ("pa10", "pr10", "pa8", "pr8", "mode8_seen")
 LOGIC = ("logic_10b_uw", "logic_8b_uw")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# ngspice's meas lines carry their window after the value
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+from=.*)?\s*$")
 
 
 def read_figures(text, names, source):

@@ -10,7 +10,7 @@ import power_bench  # noqa: E402
 from records import RecordError  # noqa: E402
 
 ANALOG_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-pa10                =  5.000000e-06
+pa10                =  5.000000e-06 from=  1.550000e-06 to=  5.550021e-06
 pr10                =  3.000000e-06
 pa8                 =  7.000000e-06
 pr8                 =  4.000000e-06
