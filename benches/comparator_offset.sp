@@ -6,7 +6,7 @@
 .include ../cells/scira_core.spice
 
 .param vdd=1.8 vref=1.2
-.param vcm=0.6 sel=0 cm_count=4 rounds=3
+.param vcm=0.6 sel=0 cm_count=4 rounds=3 first_span=36m
 * eight differential levels, lo+step to lo+8*step, split across the bottom plates
 .param lo=-36m step=8m
 
@@ -27,10 +27,10 @@ cwsl sel8 0 6f
 vsel selin 0 pwl(0 0 20n {vdd*(1-sel)})
 xsel selin 0 0 vddd vddd sel8 sky130_fd_sc_hd__inv_2
 
-* settings read by the control block: the first search span (36 mV, doubled
+* settings read by the control block: the first search span (first_span, doubled
 * for the 8-bit pair), how many of the four common modes to search and how
 * many rounds of eight levels to run at each
-vspan span 0 {36m*(1+sel)}
+vspan span 0 {first_span*(1+sel)}
 vcount count 0 {cm_count}
 vrounds rounds 0 {rounds}
 
