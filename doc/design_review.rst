@@ -6,8 +6,7 @@ arithmetic against the specification and the locked limits. A second reading
 of the plan added R11 and R12. Since the core was drawn, every row on the
 switches or the comparator is measured on the extracted core. Each finding below gives the failing case, its
 severity, the fix and the test or run that covers it. "Covered" means that the
-named test or run exists and runs in CI now; "waits" names the part that is
-still to be built, and the row stays in signoff/pending until then.
+named test or run exists and runs in CI now.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +24,8 @@ still to be built, and the row stays in signoff/pending until then.
      - The model takes each array's attenuation, the held-sample gain and
        pedestal and the comparator's offset against common mode from block
        simulations at the same corner.
-     - model_agreement at every corner. Waits for the model.
+     - Covered: model_agreement at every corner, at the 8 static levels,
+       including the two end levels.
    * - R2
      - 8-bit mode moved only bits 8 to 3, so its eighth decision repeated the
        seventh and the mode had seven effective bits.
@@ -33,7 +33,9 @@ still to be built, and the row stays in signoff/pending until then.
      - Bits 8 to 2 move in 8-bit mode. Bits 1, 0 and the dummy stay at VREF.
      - Covered: the directed RTL test checks seven moves ending at bit 2 in
        every 8-bit conversion, and the function bench fits the 8-bit codes
-       (function_tt, function_transfer). sndr_8b waits for the model.
+       (function_tt, function_transfer). The logic bench checks each 8-bit
+       code, and sndr_8b runs the model in 8-bit mode. The planted logic
+       fault ends the 8-bit conversion at bit 3 and must fail logic_bench.
    * - R3
      - Comparator offset was not budgeted against the range. A -30 mV offset
        clips the end level and the fitted error reaches 1.7 to 2.7 LSB.
@@ -57,8 +59,10 @@ still to be built, and the row stays in signoff/pending until then.
      - medium
      - Clock gating on the SAR and output registers, and a budget per
        conversion from the Liberty figures.
-     - The RTL has seven clock-gating cells. power_10b, energy_ratio_8b and
-       power_8b wait for the routed netlist.
+     - Covered: power_10b, energy_ratio_8b and power_8b, with the logic's
+       power from the routed netlist and the activity of its own gate-level
+       simulation in each mode. The logic misses its 24 and 14 pJ budgets by
+       about 1 pJ (signoff/pending), while both rows are met.
    * - R6
      - The bottom plates returned to VREF on the edge that starts tracking, so
        a boosted gate faced a top plate near 0 V.
@@ -82,7 +86,8 @@ still to be built, and the row stays in signoff/pending until then.
        DMODE is registered with DOUT.
      - Covered: the directed RTL test powers up with MODE8 at 0 and at 1 and
        toggles MODE8 at every cycle offset. The function bench labels codes
-       by DMODE (function_modes). logic_reset waits for the logic bench.
+       by DMODE (function_modes). logic_reset holds MODE8 at 0, 1 and X
+       through reset, and the logic bench toggles MODE8 at every offset.
    * - R9
      - The drawn core had no configuration of kind analog, so a layout error
        could land with CI green.
@@ -116,8 +121,8 @@ still to be built, and the row stays in signoff/pending until then.
      - Covered: comparator_offset_shift, 8 samples at tt, limit 0.5 LSB. The
        case held for the first comparator cut (up to 8.8 LSB in a design run
        outside CI), and the
-       comparator was redesigned (see the design failures). The model's
-       mismatched offset curve waits for the model.
+       comparator was redesigned (see the design failures). The model takes
+       the offset against common mode without mismatch at each corner.
 
 Review of the first circuit
 ---------------------------
@@ -182,7 +187,9 @@ and decks and by runs outside the project. R13 to R18 are its findings.
      - low
      - The model takes the attenuation (R1), and the datasheet states the
        measured full scale.
-     - Waits for the model and the datasheet.
+     - Covered: the model bench prints each array's attenuation at every
+       corner, model_agreement compares the model's codes with the
+       transistors', and the datasheet gives the full scale at each corner.
 
 Review of the start-up change
 -----------------------------

@@ -78,6 +78,32 @@ def power_figures(spec):
     return {block: [found[f"{block}_10b_uw"], found[f"{block}_8b_uw"]] for block in blocks}
 
 
+def model_figures(spec):
+    """SNDR of each mode from the model bench at typical."""
+    found = {}
+    for line in read_text(spec / "model" / "tt" / "command.log").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in ("sndr_10b_db", "sndr_8b_db") if name not in found]
+    if missing:
+        raise PlotError(f"the model bench at tt printed no {', '.join(missing)}")
+    return found
+
+
+def figures_of_merit(spec):
+    """Walden and Schreier figures of each mode from SNDR and power at typical."""
+    sndr = model_figures(spec)
+    power = power_figures(spec)
+    result = {}
+    for index, (mode, rate) in enumerate((("10b", 1e6), ("8b", 2e6))):
+        total_w = sum(values[index] for values in power.values()) * 1e-6
+        walden, schreier = fft.figures_of_merit(sndr[f"sndr_{mode}_db"], rate, total_w)
+        result[f"walden_{mode}_fj"] = walden
+        result[f"schreier_{mode}_db"] = schreier
+    return result
+
+
 def plot_static(spec, out, run):
     levels, codes = static_levels(spec)
     slope, intercept, _ = endpoint.endpoint_fit(levels, codes)
@@ -113,7 +139,7 @@ def plot_spectra(spec, out, run):
                        f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
     axes[1].set_xlabel("frequency (kHz)")
     figure.suptitle(f"Model spectra, 4096 points, -1 dBFS, tt\n{run}", fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1, 0.92))
     figure.savefig(out, dpi=80)
     plt.close(figure)
 
@@ -142,6 +168,7 @@ def plot_power(spec, out, run):
     for block, values in blocks.items():
         axis.bar(["10-bit, 1 MS/s", "8-bit, 2 MS/s"], values, bottom=bottom, label=labels[block])
         bottom += values
+    axis.set_ylim(0, bottom.max() * 1.4)
     axis.set_ylabel("power (uW)")
     axis.set_title(f"Power by block at tt\n{run}", fontsize=9)
     axis.legend(fontsize=8)
@@ -159,6 +186,8 @@ def main(argv=None):
     plots = {"datasheet_static.png": plot_static, "datasheet_spectra.png": plot_spectra,
              "datasheet_comparator_delay.png": plot_delay, "datasheet_power.png": plot_power}
     try:
+        for name, value in figures_of_merit(args.spec).items():
+            print(f"{name} = {value:.4g}")
         for name, plot in plots.items():
             print(f"drawing {name}")
             plot(args.spec, args.out / name, args.run)

@@ -34,7 +34,7 @@ Every block works at every crossing and meets its rows there, and the whole circ
 
 | Pair | Budget | Samples | Core | Sigma | Mean | Range |
 |---|---|---|---|---|---|---|
-| 10-bit | 5 mV | 198 of 200 | extracted | 4.05 mV | -0.04 mV | -10.6 to 13.2 mV |
-| 8-bit | 10 mV | 44 of 200 | schematic | 8.81 mV | -0.78 mV | -17.7 to 22.8 mV |
+| 10-bit | 5 mV | 200 | extracted | 4.11 mV | -0.30 mV | -13.5 to 10.1 mV |
+| 8-bit | 10 mV | 200 | extracted | 9.50 mV | -1.24 mV | -39.7 to 23.6 mV |
 
-Both pairs are inside their budgets, but neither run is complete. The 10-bit run (`signoff sim signoff/scira.toml comparator_offset --corner tt --samples 200 -j 4 --at cm_count=1 --at rounds=2`, on commit 45006ef with the switch of that commit) finished 198 samples, and two were cut by signoff's 30-minute limit after being held back in priority behind a CI run. The 8-bit run was started on the schematic core to save time (the same command with `--schematic --at sel=1 -j 3`) and was stopped after 44 samples, when the session ran short of CPU time. Rerun `make offset-sigma` on an idle machine to complete both.
+Both pairs are inside their budgets, the 8-bit pair with 5% to spare. The 10-bit run is `make offset-sigma` on commit 6d54650. Its two `signoff sim` commands exit non-zero, because the offset-shift row needs all four common modes and these runs search one, and make stopped after the first; the Makefile now carries on and lets scripts/offset_sigma.py count the logs. The 8-bit pair was then run with the recipe's second command (`signoff sim signoff/scira.toml comparator_offset --corner tt --samples 200 -j 4 --at cm_count=1 --at rounds=2 --at sel=1`) on commit e085452, whose core and offset bench are those of 6d54650, and both sigmas come from `python3 scripts/offset_sigma.py --samples 200` over the 400 logs.

@@ -75,3 +75,36 @@ A Magic session that runs the full DRC style before `gds write` drops the RPM im
 
 ## Noise bench at slow_cold
 The first sign-off run on the extracted core gave no noise figure at slow_cold, because the 8-bit pair at 0.6 V common mode needs 3.9 ns to hand over to the latch and the bench's transient stopped 3.6 ns after CLKC rose. Fix: the transient runs to 16 ns after CLKC. Before that run, a check that the latch rests at its metastable point with CLKC high failed on the extracted core in four of six cases, because Newton left the symmetric point once the devices were renumbered; that point was never used for the estimate, so the check was removed and the integration point's own symmetry check stays.
+
+## CI time
+With the core extracted, one whole-circuit static run took about 10 CPU minutes at tt, and the CI run of commit 8f89d72 took 288 CPU minutes, over the 30-minute aim on 8 cores. Attempts, each a design run of one bench at tt with `signoff sim`, outside CI:
+- reltol 1e-3 in the whole-ADC harness cut the static run from 504 to 275 CPU seconds, but moved three of the eight codes by one and the fitted error from 0.569 to 1.144 LSB. Dropped: the top plates hold charge for a microsecond, and 1e-3 of 0.6 V is a quarter of an LSB at every step.
+- The twelve kit buffers on DOUT, DMODE and DVALID were dropped (no analog block reads those pins, so the co-simulation bridge drives them), and the eighteen plate signals reach the drivers through a kit inverter each in place of a two-stage buffer. The static run fell from 504 to 277 CPU seconds with the same eight codes (0.569 LSB) and the same analog power (10.81 uW in 10-bit mode). Kept.
+- The comparator and offset benches run with a 20 ps and 50 ps step limit. Without it the comparator bench took the same time and gave the same delays (5.9298 ns at slow_cold), and the offset bench the same time and offsets. The offset bench with the default vntol and abstol was 7% faster with offsets within 6 uV. Both dropped, as not worth a change of the benches' accuracy.
+- The two sign-off configurations run side by side in `make signoff`, so that the core's comparator runs fill cores that the whole-ADC runs leave idle.
+
+## Logic flow and its energy
+Energy of the routed conversion control per conversion at tt (scripts/logic_power.py on each flow run, design runs outside CI):
+
+| Step | 10-bit | 8-bit |
+|---|---|---|
+| Stock flow settings | 113 pJ | 61 pJ |
+| Clock tree on CLK only, of clkbuf_2 cells, no port buffers, 60% utilisation | 26.9 pJ | 15.9 pJ |
+| The tree's two leaf buffers removed after CTS (flow/post_cts.tcl) | 25.1 pJ | 15.0 pJ |
+| Slow corner changed to ss, -40 C, 1.60 V (final) | 25.4 pJ | 15.2 pJ |
+
+- The stock clock tree put clkbuf_16 trees on every gated clock, with delay buffers, and took about three quarters of the logic's power. Fix: CTS_ARGS builds a tree on CLK alone, of clkbuf_2 cells, and each clock-gating cell drives its registers directly.
+- Port buffering put a delay cell on every port, CLKC included. Fix: DONT_BUFFER_PORTS.
+- The tree builder always split CLK into two leaf buffers. Fix: post_cts.tcl moves their sinks to the root buffer before timing repair.
+- OpenSTA's read_vcd matched only the 38 ports, because the VCD held the top level alone. Fix: the activity bench dumps two levels, and all 651 pins are annotated.
+- The routed netlist lists its ports alphabetically, and d_cosim connects by position. Fix: flow/scira_ctrl_cosim.sv restores the RTL's port order around the routed netlist.
+- Removing the code register (DOUT loaded from the SAR registers at the start edge, DP and DN gated with convert) saved 0.6 uW in 10-bit and 0.2 uW in 8-bit mode, because the output gates and buffers that it needed ate the rest, and it raised the whole ADC's energy ratio by 0.8 points. Dropped. Power that runs in every cycle, such as the clock tree, lowers the 10-bit energy more than the 8-bit energy, so cuts there push energy_ratio_8b up. The logic ends about 1 pJ over its budget in both modes, while power_10b and energy_ratio_8b are met.
+
+## Model characterisation
+- The first array deck changed the input pins during the plate steps. The step reached the held top plates through the open switches (about 0.05% of the pin step) and raised atten_p by 0.13%, and four of the eight agreement levels at tt were off by one code. Fix: the pins change only after the plates return.
+- The first array deck held the comparator in reset, so the top plates were not read in the state that the offset search refers to. Fix: the deck clocks the comparator as a conversion does.
+- A full offset search took 5.5 CPU minutes for each pair. Fix: the model's search starts from a 2 mV span with one round, with the bench's own 36 mV span as a fallback when the offset lies outside.
+- The agreement is met with no margin: at every corner exactly one level differs by one code, always with the model one code below the transistors (CI run of commit 67b3e92). The likely cause is hold feedthrough of the static bench's pin steps through the open switches, which the model does not carry.
+
+## Planted switch fault
+A boost capacitor of 5 x 5 um still gave 65 dB of held-sample SFDR at tt on the schematic, too little to fail the model's SNDR surely. At 4 x 4 um the held-sample SFDR falls to 22.9 dB at tt and 11.5 dB at slow_cold (sampler bench on the extracted core, design runs), and in the CI run of commit 67b3e92 the model's 10-bit SNDR reads 22.7, 11.5 and 43.5 dB at tt, slow_cold and fast_hot.
