@@ -19,7 +19,10 @@ echo "flow: running ORFS into $work"
 rm -rf "$work"
 mkdir -p "$work"
 TIMEFORMAT="flow: %R s elapsed, %U s user, %S s system"
-time make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# The flow's own make runs serially: under a parallel make its stages race,
+# so the caller's job server is dropped.
+time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES=2 finish > "$work/flow.log" 2>&1 || {
     tail -n 40 "$work/flow.log"
     echo "flow: ORFS failed, see $work/flow.log"
