@@ -33,7 +33,7 @@ The datasheet, doc/datasheet.md, gives every row of the specification with its r
 
 Two energy budgets of the plan are missed, although the rows that they serve are met: the routed logic takes 25.4 and 15.2 pJ per conversion against 24 and 14 pJ, and the comparator 0.83 and 0.61 pJ per decision against 0.8 and 0.4 pJ. Both stand in signoff/pending. The comparator's delay meets its limit with 1% margin at slow_cold.
 
-The CI run took 84.7 minutes of wall time and 405 CPU minutes (user time), on 8 cores that also ran the last 75 minutes of the 200-sample offset sweep with 4 processes. That misses the 30-minute aim. The whole-circuit benches cost most of it (each static run takes about 5 CPU minutes), then the model and agreement benches, which rerun the core's block simulations at every corner, and the planted switch fault, which reruns the model bench at every corner once the other runs are done.
+A second CI run, on a clean clone of commit 4a9af3f (which changes only how the flow's make is called) on an otherwise idle machine, gave the same figures and SIGNOFF PASS on both configurations. It took 76.7 minutes of wall time and 388 CPU minutes of user time on 8 cores: 4 minutes of tests and flow, 51.5 minutes for the rows and 21 minutes for the planted faults, of which the switch fault reruns the model bench at every corner. That misses the 30-minute aim, and the miss stands in signoff/pending. The whole-circuit benches cost most of the time (each static run takes 5 to 7 CPU minutes with the extracted core when all 8 cores are busy), then the model and agreement benches, which repeat the core's block simulations at every corner.
 
 ![Core layout](doc/scira_core_layout.png)
 

@@ -82,6 +82,7 @@ With the core extracted, one whole-circuit static run took about 10 CPU minutes 
 - The twelve kit buffers on DOUT, DMODE and DVALID were dropped (no analog block reads those pins, so the co-simulation bridge drives them), and the eighteen plate signals reach the drivers through a kit inverter each in place of a two-stage buffer. The static run fell from 504 to 277 CPU seconds with the same eight codes (0.569 LSB) and the same analog power (10.81 uW in 10-bit mode). Kept.
 - The comparator and offset benches run with a 20 ps and 50 ps step limit. Without it the comparator bench took the same time and gave the same delays (5.9298 ns at slow_cold), and the offset bench the same time and offsets. The offset bench with the default vntol and abstol was 7% faster with offsets within 6 uV. Both dropped, as not worth a change of the benches' accuracy.
 - The two sign-off configurations run side by side in `make signoff`, so that the core's comparator runs fill cores that the whole-ADC runs leave idle.
+- The test command became `make -j 3 check`, so that the script and RTL tests run beside the build of the views. The first CI run of it failed at once: the flow's own make inherited the job server and raced its stages (no rule for 2_1_floorplan.sdc). Fix: flow/run.sh drops MAKEFLAGS for the flow's make.
 
 ## Logic flow and its energy
 Energy of the routed conversion control per conversion at tt (scripts/logic_power.py on each flow run, design runs outside CI):
@@ -108,3 +109,5 @@ Energy of the routed conversion control per conversion at tt (scripts/logic_powe
 
 ## Planted switch fault
 A boost capacitor of 5 x 5 um still gave 65 dB of held-sample SFDR at tt on the schematic, too little to fail the model's SNDR surely. At 4 x 4 um the held-sample SFDR falls to 22.9 dB at tt and 11.5 dB at slow_cold (sampler bench on the extracted core, design runs), and in the CI run of commit 67b3e92 the model's 10-bit SNDR reads 22.7, 11.5 and 43.5 dB at tt, slow_cold and fast_hot.
+
+The CI run of commit 4a9af3f, on an otherwise idle machine, still took 76.7 minutes and 388 CPU minutes: the rows 51.5 minutes and the planted faults 21. Each whole-circuit run takes 5 to 7 CPU minutes with the extracted core when all 8 cores are busy, against 4.6 on a lightly loaded machine, and the model bench 6 to 10. The 30-minute aim is missed and listed in signoff/pending.
