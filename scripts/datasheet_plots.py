@@ -15,13 +15,14 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import endpoint  # noqa: E402
 import fft  # noqa: E402
+import power_bench  # noqa: E402
+from records import RecordError  # noqa: E402
 from spectrum import power_spectrum  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LEVEL = re.compile(r"^level ([-+]\d+\.\d+) V: code (\d+)$")
 RUN = re.compile(r"^run \d+: common mode (\S+) V,? SEL8 (\d)")
 DECISION = re.compile(r"^decision \d+: sign \S+,? overdrive \S+ uV,? delay (\S+) ns")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class PlotError(RuntimeError):
@@ -63,32 +64,25 @@ def comparator_delays(spec, corner):
     return np.array(cms), np.array([worst[cm] for cm in cms])
 
 
+def bench_figures(spec, bench, names):
+    """The named figures that a command bench printed at typical, each exactly once."""
+    try:
+        return power_bench.read_figures(read_text(spec / bench / "tt" / "command.log"), names,
+                                        f"the {bench} bench at tt")
+    except RecordError as err:
+        raise PlotError(str(err)) from err
+
+
 def power_figures(spec):
     """Power of each block and mode from the power bench at typical."""
-    found = {}
-    for line in read_text(spec / "power" / "tt" / "command.log").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
     blocks = ("core", "array", "logic")
-    names = [f"{block}_{mode}_uw" for block in blocks for mode in ("10b", "8b")]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"the power bench printed no {', '.join(missing)}")
+    found = bench_figures(spec, "power", [f"{block}_{mode}_uw" for block in blocks for mode in ("10b", "8b")])
     return {block: [found[f"{block}_10b_uw"], found[f"{block}_8b_uw"]] for block in blocks}
 
 
 def model_figures(spec):
     """SNDR of each mode from the model bench at typical."""
-    found = {}
-    for line in read_text(spec / "model" / "tt" / "command.log").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in ("sndr_10b_db", "sndr_8b_db") if name not in found]
-    if missing:
-        raise PlotError(f"the model bench at tt printed no {', '.join(missing)}")
-    return found
+    return bench_figures(spec, "model", ("sndr_10b_db", "sndr_8b_db"))
 
 
 def figures_of_merit(spec):
