@@ -63,7 +63,10 @@ xldn outn 0 0 vddd vddd ldn sky130_fd_sc_hd__buf_2
 cwp outp 0 5f
 cwn outn 0 5f
 
-.options reltol=1e-5 vntol=1e-7 abstol=1e-14 method=gear
+* trtol=1 holds each step to the truncation error itself, in place of the
+* default sevenfold allowance, so that a 200 ps step limit reads the delay
+* within 0.11% of a 10 ps one, in under half the time of a 20 ps one.
+.options reltol=1e-5 vntol=1e-7 abstol=1e-14 method=gear trtol=1
 
 .control
 set num_threads=1
@@ -94,7 +97,7 @@ while run < 4
   alterparam vcm=$&cm
   alterparam sel=$&selv
   reset
-  tran 20p 450n 0 20p
+  tran 20p 450n 0 200p
   echo run $&run: common mode $&cm V, SEL8 $&selv
 
   let supply = 0

@@ -98,8 +98,9 @@ while run < 6
   * The window ends when the common mode of ap and an rises through 50 mV. The
   * latch PMOS devices conduct from then on, so the input pair's charge on xp and
   * xn is handed to the latch. The pair keeps steering current after that, so
-  * this short window gives an upper estimate of the noise.
-  tran 5p 46n 0 5p
+  * this short window gives an upper estimate of the noise. A 25 ps step limit
+  * gave the windows of a 5 ps one within 1 ps, at a fifth of the time.
+  tran 5p 46n 0 25p
   let supply = 0
   meas tran supply find v(vdda) at=28n
   if supply < 1

@@ -6,7 +6,7 @@
 .include ../cells/scira_core.spice
 
 .param vdd=1.8 vref=1.2
-.param vcm=0.6 sel=0 cm_count=4 rounds=3 first_span=36m
+.param vcm=0.6 sel=0 cm_count=4 rounds=3 first_span=36m next_span=2m next_rounds=2
 * eight differential levels, lo+step to lo+8*step, split across the bottom plates
 .param lo=-36m step=8m
 
@@ -28,11 +28,14 @@ vsel selin 0 pwl(0 0 20n {vdd*(1-sel)})
 xsel selin 0 0 vddd vddd sel8 sky130_fd_sc_hd__inv_2
 
 * settings read by the control block: the first search span (first_span, doubled
-* for the 8-bit pair), how many of the four common modes to search and how
-* many rounds of eight levels to run at each
+* for the 8-bit pair), how many of the four common modes to search, how many
+* rounds of eight levels to run at the first, and the span and rounds of each
+* later common mode's search around the offset before it
 vspan span 0 {first_span*(1+sel)}
 vcount count 0 {cm_count}
 vrounds rounds 0 {rounds}
+vnspan nextspan 0 {next_span*(1+sel)}
+vnrounds nextrounds 0 {next_rounds}
 
 * common mode at the core's inputs through the column buffer model
 vcmsrc cmsrc 0 pwl(0 0 20n {vcm})
@@ -75,7 +78,7 @@ cwn outn 0 5f
 
 .control
 set num_threads=1
-save v(clkc) v(outp) v(inp) v(inn) v(vdda) v(span) v(count) v(rounds)
+save v(clkc) v(outp) v(inp) v(inn) v(vdda) v(span) v(count) v(rounds) v(nextspan) v(nextrounds)
 
 * read the first search span from its source, then drop the operating
 * point's plot so that the vectors below stay visible to every run
@@ -83,10 +86,14 @@ op
 set span = $&span
 set count = $&count
 set rounds = $&rounds
+set nextspan = $&nextspan
+set nextrounds = $&nextrounds
 destroy all
 let search_span = $span
 let cm_count = $count
 let round_count = $rounds
+let next_width = $nextspan
+let next_count = $nextrounds
 
 let cms = vector(4)
 let cms[0] = 0.6
@@ -101,73 +108,107 @@ let levels = vector(8)
 let run = 0
 while run < cm_count
   let cm = cms[run]
-  let lo = -search_span
-  let step = 2 * search_span / 9
-  let low = -search_span
-  let high = search_span
 
-  * Each round of eight levels narrows the interval ninefold, to about 0.1 mV
-  * after three rounds.
-  let round = 0
-  while round < round_count
-    alterparam vcm=$&cm
-    alterparam lo=$&lo
-    alterparam step=$&step
-    reset
-    tran 50p 500n 0 50p
-    let supply = 0
-    meas tran supply find v(vdda) at=90n
-    if supply < 1
-      let failed = failed + 1
+  * The first common mode is searched over the whole span. Each later one starts
+  * from the narrow span around the offset before it, and is searched again over
+  * the whole span when its offset lies outside.
+  let wide = 1
+  if run > 0
+    let wide = 0
+  end
+  let searching = 1
+  while searching > 0
+    if wide > 0
+      let width = search_span
+      let centre = 0
+      let lo = -width
+      let nround = round_count
+    else
+      let width = next_width
+      let centre = offsets[run - 1]
+      let lo = (centre - shift) / gain - width
+      let nround = next_count
     end
-    let half = supply / 2
+    let step = 2 * width / 9
+    let low = centre - width
+    let high = centre + width
 
-    * read each level on the top plates and count the low decisions
-    let lows = 0
-    let i = 0
-    while i < 8
-      let tfrom = 95n + 50n * i
-      let tc = -1
-      meas tran tc when v(clkc)=$&half rise=1 td=$&tfrom
-      if tc < 0
+    * Each round of eight levels narrows the interval ninefold: to about 0.1 mV
+    * after three rounds over the whole span, and to 0.05 mV after two over the
+    * narrow one.
+    let round = 0
+    while round < nround
+      alterparam vcm=$&cm
+      alterparam lo=$&lo
+      alterparam step=$&step
+      reset
+      * A 100 ps step limit moved offsets by at most one search step against
+      * 50 ps; at 200 ps a decision 0.22 mV from the threshold went wrong.
+      tran 50p 500n 0 100p
+      let supply = 0
+      meas tran supply find v(vdda) at=90n
+      if supply < 1
         let failed = failed + 1
       end
-      let tod = tc - 0.5n
-      let tq = tc + 20n
-      meas tran vtp find v(inp) at=$&tod
-      meas tran vtn find v(inn) at=$&tod
-      meas tran q find v(outp) at=$&tq
-      let levels[i] = vtp - vtn
-      if q < half
-        let lows = lows + 1
-      end
-      let i = i + 1
-    end
+      let half = supply / 2
 
-    * fit the top-plate levels to the bottom-plate steps, then place the next
-    * staircase inside the interval between the last low and the first high decision
-    let gain = (levels[7] - levels[0]) / (7 * step)
-    let shift = levels[0] - gain * (lo + step)
-    if lows = 0
-      let high = levels[0]
-    else
-      if lows = 8
-        let low = levels[7]
+      * read each level on the top plates and count the low decisions
+      let lows = 0
+      let i = 0
+      while i < 8
+        let tfrom = 95n + 50n * i
+        let tc = -1
+        meas tran tc when v(clkc)=$&half rise=1 td=$&tfrom
+        if tc < 0
+          let failed = failed + 1
+        end
+        let tod = tc - 0.5n
+        let tq = tc + 20n
+        meas tran vtp find v(inp) at=$&tod
+        meas tran vtn find v(inn) at=$&tod
+        meas tran q find v(outp) at=$&tq
+        let levels[i] = vtp - vtn
+        if q < half
+          let lows = lows + 1
+        end
+        let i = i + 1
+      end
+
+      * fit the top-plate levels to the bottom-plate steps, then place the next
+      * staircase inside the interval between the last low and the first high decision
+      let gain = (levels[7] - levels[0]) / (7 * step)
+      let shift = levels[0] - gain * (lo + step)
+      if lows = 0
+        let high = levels[0]
       else
-        let low = levels[lows - 1]
-        let high = levels[lows]
+        if lows = 8
+          let low = levels[7]
+        else
+          let low = levels[lows - 1]
+          let high = levels[lows]
+        end
+      end
+      let lo = (low - shift) / gain
+      let step = (high - low) / 9 / gain
+      echo common mode $&cm V, round $&round: $&lows low, offset between $&low and $&high V
+      let round = round + 1
+    end
+    let searching = 0
+    if low < centre - 0.97 * width
+      let searching = 1
+    end
+    if high > centre + 0.97 * width
+      let searching = 1
+    end
+    if searching > 0
+      if wide > 0
+        let failed = failed + 1
+        let searching = 0
+      else
+        echo common mode $&cm V: the offset lies outside the narrow span, searching the whole span
+        let wide = 1
       end
     end
-    let lo = (low - shift) / gain
-    let step = (high - low) / 9 / gain
-    echo common mode $&cm V, round $&round: $&lows low, offset between $&low and $&high V
-    let round = round + 1
-  end
-  if low < -0.97 * search_span
-    let failed = failed + 1
-  end
-  if high > 0.97 * search_span
-    let failed = failed + 1
   end
   let offsets[run] = (low + high) / 2
   let run = run + 1

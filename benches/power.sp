@@ -18,7 +18,7 @@ vinn inn_src 0 pwl(0 0.6
 .control
 set num_threads=1
 save vdda#branch vref#branch v(vdda_src) v(vref_src) v(dmode)
-tran 1n 9.56u
+tran 1n 9.56u 0 10n
 
 * average supply and reference power over whole conversions
 let pvdda = -v(vdda_src) * vdda#branch

@@ -13,7 +13,9 @@ reports=$work/reports/sky130hd/scira_ctrl/base
 # Drop the routed netlist if any step fails, so that make runs the flow again
 trap 'status=$?; [ $status -eq 0 ] || rm -f "$results/6_final.v"' EXIT
 
-# Run every stage, from synthesis to the final report, on two threads
+# Run every stage, from synthesis to the final report, on six threads: the
+# routers' pin access takes most of the time, and the routed netlist is the
+# same as on two.
 # Start from an empty folder: the flow's own make does not see every input.
 echo "flow: running ORFS into $work"
 rm -rf "$work"
@@ -23,7 +25,7 @@ TIMEFORMAT="flow: %R s elapsed, %U s user, %S s system"
 # so the caller's job server is dropped.
 time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES=2 finish > "$work/flow.log" 2>&1 || {
+    NUM_CORES=6 finish > "$work/flow.log" 2>&1 || {
     tail -n 40 "$work/flow.log"
     echo "flow: ORFS failed, see $work/flow.log"
     exit 1

@@ -73,13 +73,12 @@ def main():
     try:
         setting = model_bench.corner()
 
-        # characterise the blocks, leaving out the noise and the 8-bit pair
-        params, values, figures, cpu = model_bench.characterise(setting, noise=False, pairs=(10,))
+        # characterise the blocks, leaving out the noise and the 8-bit pair, while
+        # the transistors convert the levels
+        params, values, figures, cpu, done = model_bench.characterise(
+            setting, noise=False, pairs=(10,), extra={"static": lambda cpu: transistor_codes(setting, cpu)})
         model_bench.print_parameters(values, figures, skip=("cmp_offset_8b_v", "cmp_noise_10b_v", "cmp_noise_8b_v"))
-
-        # convert the levels on the transistors
-        transistor = transistor_codes(setting, cpu)
-        say(f"static: {cpu['static']:.1f} CPU s")
+        transistor = done["static"]
         if len(transistor) != LEVELS:
             raise AgreementError(f"expected {LEVELS} tagged conversions from the transistors, found {len(transistor)}")
 

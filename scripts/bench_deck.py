@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import time
 from pathlib import Path
@@ -171,15 +170,11 @@ def assemble(deck, header, netlist, params=None, control=None, root=ROOT):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + corner + [".end"]) + "\n"
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(text, folder, name, log=print):
     """Run one deck in its own folder and return (log text, CPU seconds).
 
-    The run fails on a non-zero exit or on an error line in its log.
+    The run fails on a non-zero exit or on an error line in its log. The CPU
+    time is the run's own, so that runs started side by side count apart.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -188,15 +183,16 @@ def run(text, folder, name, log=print):
     deck.write_text(text)
     log_path = folder / f"{name}.log"
     log(f"running {name} in {folder}")
-    start = cpu_seconds()
     wall = time.monotonic()
     with log_path.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    spent = cpu_seconds() - start
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    spent = usage.ru_utime + usage.ru_stime
     output = log_path.read_text(errors="replace")
     log(f"{name}: {spent:.1f} CPU s, {time.monotonic() - wall:.1f} s of wall time")
-    if result.returncode != 0:
-        raise DeckError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise DeckError(f"{name}: ngspice exited with {process.returncode}, see {log_path}")
     bad = [line for line in output.splitlines() if ERROR_LINE.search(line)]
     if bad:
         raise DeckError(f"{name}: {bad[0].strip()} (see {log_path})")

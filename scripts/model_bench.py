@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,14 +21,19 @@ SAMPLE_RATE = {"10b": 1e6, "8b": 2e6}
 
 # The offset search starts narrow, because without mismatch the comparator's
 # offset is a fraction of a millivolt, and one round of eight levels then
-# brackets it within 0.44 mV (0.89 mV for the 8-bit pair). A search that
-# finds the offset outside the span runs again from the bench's own span.
-NARROW_SEARCH = {"first_span": "2m", "rounds": 1}
+# brackets it within 0.44 mV (0.89 mV for the 8-bit pair) at each common mode.
+# A search that finds the offset outside the span runs again from the bench's
+# own span.
+NARROW_SEARCH = {"first_span": "2m", "rounds": 1, "next_span": "2m", "next_rounds": 1}
 WIDE_SEARCH = {"first_span": "36m", "rounds": 2}
 
 
 class BenchError(RuntimeError):
     """Raised when a step of a command bench fails."""
+
+
+# The block simulations run side by side, one ngspice thread each.
+CPU_LOCK = threading.Lock()
 
 
 def say(message):
@@ -55,7 +62,8 @@ def simulate(setting, deck, name, cpu, params=None, control=None):
                                control=None if control is None else BENCHES / control)
     folder = setting["folder"] / name
     log, spent = bench_deck.run(text, folder, name, log=say)
-    cpu[name] = cpu.get(name, 0.0) + spent
+    with CPU_LOCK:
+        cpu[name] = cpu.get(name, 0.0) + spent
     return folder, log
 
 
@@ -84,37 +92,63 @@ def noise_figures(setting, cpu):
     return path
 
 
-def characterise(setting, noise=True, pairs=(10, 8)):
+def run_side_by_side(tasks):
+    """Run independent steps at once and return their results by name.
+
+    Every step runs to its end; the first failure, in the order given, is
+    raised after all have finished.
+    """
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+    failures = [future.exception() for future in futures.values() if future.exception() is not None]
+    if failures:
+        raise failures[0]
+    return {name: future.result() for name, future in futures.items()}
+
+
+def characterise(setting, noise=True, pairs=(10, 8), extra=None):
     """Run the block simulations at the corner and write the model's parameter file.
 
+    The simulations run side by side, with any extra steps given by name.
     Returns the path of the parameter file, the fitted values, the fit's own
-    figures and the CPU seconds of each simulation.
+    figures, the CPU seconds of each simulation and the extra steps' results.
     """
     cpu = {}
     say(f"characterising the blocks at {setting['name']}, {setting['temp']:g} C, VREF {setting['vref']:g} V")
 
-    # step the arrays with the extracted core as their load
-    atten, log = simulate(setting, "model_atten.sp", "atten", cpu)
-    if model_fit.find_figure(log, "clock_failures", "atten") != 0:
-        raise BenchError("the array deck found no CLKC edge before a decision")
+    def atten():
+        # step the arrays with the extracted core as their load
+        folder, log = simulate(setting, "model_atten.sp", "atten", cpu)
+        if model_fit.find_figure(log, "clock_failures", "atten") != 0:
+            raise BenchError("the array deck found no CLKC edge before a decision")
+        return folder
 
-    # take held samples in the sampler bench's circuit
-    held, _ = simulate(setting, "sampler.sp", "held", cpu, control="model_held.spice")
+    def held():
+        # take held samples in the sampler bench's circuit
+        return simulate(setting, "sampler.sp", "held", cpu, control="model_held.spice")[0]
 
-    # search the comparator's offset, then estimate its noise
-    offsets = {bits: search_offset(setting, bits, cpu) for bits in pairs}
-    noise_output = noise_figures(setting, cpu) if noise else None
+    tasks = {"atten": atten, "held": held}
+    # search the comparator's offset, and estimate its noise
+    for bits in pairs:
+        tasks[f"offset_{bits}b"] = lambda bits=bits: search_offset(setting, bits, cpu)
+    if noise:
+        tasks["noise"] = lambda: noise_figures(setting, cpu)
+    for name, task in (extra or {}).items():
+        tasks[name] = lambda task=task: task(cpu)
+    done = run_side_by_side(tasks)
 
     params = setting["folder"] / "model.params"
-    values, notes, figures = model_fit.fit_all(held / "model_held_wave.txt", atten / "model_atten_steps.txt",
-                                               atten / "model_atten_charge.txt", offsets[10], offsets.get(8),
-                                               noise_output, setting["temp"], setting["vref"])
+    values, notes, figures = model_fit.fit_all(done["held"] / "model_held_wave.txt",
+                                               done["atten"] / "model_atten_steps.txt",
+                                               done["atten"] / "model_atten_charge.txt", done["offset_10b"],
+                                               done.get("offset_8b"), done.get("noise"), setting["temp"],
+                                               setting["vref"])
     model_fit.write_params(params, values, notes)
     say(f"wrote {params}")
-    for name, seconds in cpu.items():
-        say(f"{name}: {seconds:.1f} CPU s")
-    say(f"characterisation: {sum(cpu.values()):.1f} CPU s")
-    return params, values, figures, cpu
+    for name in sorted(cpu):
+        say(f"{name}: {cpu[name]:.1f} CPU s")
+    say(f"block simulations: {sum(cpu.values()):.1f} CPU s")
+    return params, values, figures, cpu, {name: done[name] for name in (extra or {})}
 
 
 def print_parameters(values, figures, skip=()):
@@ -161,16 +195,20 @@ def spectrum(codes, mode):
     return figures
 
 
+def sine_figures(params, folder, mode):
+    """The model's spectrum figures for a near-Nyquist sine in one mode."""
+    codes = folder / f"codes_{mode}.txt"
+    run_model(params, mode, codes, ["--sine", str(POINTS)])
+    return spectrum(codes, mode)
+
+
 def main():
     try:
         setting = corner()
-        params, values, figures, _ = characterise(setting)
+        params, values, figures, _, _ = characterise(setting)
         print_parameters(values, figures)
-        results = {}
-        for mode in ("10b", "8b"):
-            codes = setting["folder"] / f"codes_{mode}.txt"
-            run_model(params, mode, codes, ["--sine", str(POINTS)])
-            results[mode] = spectrum(codes, mode)
+        results = run_side_by_side({mode: lambda mode=mode: sine_figures(params, setting["folder"], mode)
+                                    for mode in ("10b", "8b")})
     except (BenchError, bench_deck.DeckError, model_fit.FitError, RecordError, OSError) as err:
         print(f"model_bench: error: {err}", file=sys.stderr)
         return 1

@@ -383,3 +383,36 @@ def test_a_clean_simulation_runs(tmp_path):
     output, seconds = bench_deck.run(text, tmp_path, "divider", log=print)
     assert model_fit.find_figure(output, "half", "the divider") == pytest.approx(0.5)
     assert seconds >= 0
+
+
+def test_steps_side_by_side_all_run_and_the_first_failure_is_raised():
+    print("running three steps at once, two of them failing")
+    finished = []
+
+    def step(name, error=None):
+        def task():
+            finished.append(name)
+            if error:
+                raise error
+            return name.upper()
+        return task
+
+    assert model_bench.run_side_by_side({"a": step("a"), "b": step("b")}) == {"a": "A", "b": "B"}
+    finished.clear()
+    with pytest.raises(model_bench.BenchError, match="first"):
+        model_bench.run_side_by_side({"a": step("a"), "b": step("b", model_bench.BenchError("first")),
+                                      "c": step("c", bench_deck.DeckError("second"))})
+    assert sorted(finished) == ["a", "b", "c"]
+
+
+def test_runs_side_by_side_count_their_own_cpu_time(tmp_path):
+    print("one busy run beside one idle run")
+    busy = ("* busy\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet i = 0\nwhile i < 40000\nlet i = i + 1\nend\n"
+            "echo done = 1\n.endc\n.end\n")
+    idle = "* idle\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho done = 1\n.endc\n.end\n"
+    spent = model_bench.run_side_by_side({
+        "busy": lambda: bench_deck.run(busy, tmp_path / "busy", "busy", log=print)[1],
+        "idle": lambda: bench_deck.run(idle, tmp_path / "idle", "idle", log=print)[1]})
+    print(spent)
+    assert spent["busy"] > 0.2
+    assert spent["idle"] < spent["busy"] / 4

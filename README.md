@@ -45,7 +45,7 @@ You need the sign-off command `signoff`, which judges every figure against the s
 |---|---|
 | `make` | Builds every view (the xschem netlists, the core's layout, the routed logic from the OpenROAD flow and its Icarus image for co-simulation) and runs two whole conversions at typical, printing the code of the second (the first primes the switches) |
 | `make -j 3 check` | The test command: runs the script tests, the directed RTL test and `signoff run` on each configuration in signoff/ |
-| `make flow` | Places and routes the conversion control with the stock OpenROAD flow into build/flow (about 4 minutes on 2 threads) |
+| `make flow` | Places and routes the conversion control with the stock OpenROAD flow into build/flow (about 3 minutes on 6 threads) |
 | `make crossings` | Runs the comparator, sampler, driver and function benches once at the four crossings of the corners, with logs in build/crossings/ (about an hour of CPU time, outside CI) |
 | `make offset-sigma` | Runs 200 fixed-seed mismatch samples of the comparator offset for each input pair at typical and prints each sigma (outside CI) |
 | `make pictures` | Draws doc/scira_core_layout.png from the built layout |

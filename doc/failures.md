@@ -84,6 +84,18 @@ With the core extracted, one whole-circuit static run took about 10 CPU minutes 
 - The two sign-off configurations run side by side in `make signoff`, so that the core's comparator runs fill cores that the whole-ADC runs leave idle.
 - The test command became `make -j 3 check`, so that the script and RTL tests run beside the build of the views. The first CI run of it failed at once: the flow's own make inherited the job server and raced its stages (no rule for 2_1_floorplan.sdc). Fix: flow/run.sh drops MAKEFLAGS for the flow's make.
 
+The CI run of commit 4a9af3f, on an otherwise idle machine, still took 76.7 minutes and 388 CPU minutes: the rows 51.5 minutes and the planted faults 21. Each whole-circuit run takes 5 to 7 CPU minutes with the extracted core when all 8 cores are busy, against 4.6 on a lightly loaded machine, and the model bench 6 to 10.
+
+Second round, design runs on copies of that CI run's decks with sign-off's start-up file, outside CI. Times are user CPU seconds on a busy machine, so compare them within one item only.
+- The step-limit test above was void: ngspice's default step limit is the print step, so leaving out the fourth argument of `tran 20p 450n 0 20p` changed nothing. A profile of the time points showed 92% of the comparator and offset benches' points at the step limit, and a fifth of the static run's at the 1 ns print step.
+- Comparator bench at slow_cold, delay against the step limit: 10 ps 5.9307 ns, 20 ps 5.9298, 50 ps 5.9227, 100 ps 5.9147, 200 ps 5.9081; with trtol=1, 50 ps 5.9262, 100 ps 5.9240 and 200 ps 5.9241. Kept: trtol=1 with 200 ps, 141 against 325 CPU s at tt. The delay reads 0.11% below the 10 ps run at slow_cold, and 0.10% and 0.04% below the 20 ps run at tt and fast_hot.
+- Offset bench: at 200 ps a decision 0.22 mV from the threshold went wrong at 0.3 V common mode (the model's narrow search found -0.44 mV, where 50 and 100 ps find 0 within 0.22 mV). Kept 100 ps, where the offsets of two mismatch samples stayed within one search step (0.1 mV) of the 50 ps run. The later common modes now start from a 2 mV span around the offset before them and run two rounds, falling back to the whole span, so a sample takes 9 transients in place of 12. Together: 219 CPU s a sample against about 470.
+- Noise bench: a 25 ps step limit in place of 5 ps gave the same windows within 1 ps and the same noise within 0.1 uV, at a fifth of the time. Kept.
+- Whole-circuit harness: a 10 ns step limit in place of the 1 ns print step cut the static run at tt from 379 to 289 CPU s with the same codes and the residue within 1.2 uV. Kept. Gear integration on top of it gave no gain and was dropped.
+- The model and agreement benches run their block simulations side by side, the agreement's static run among them. With the faster searches the model bench at tt took 292 CPU s and 100 s of wall time, against 703 CPU s and 18 minutes in CI.
+- The planted comparator fault moved to the core's own configuration, whose single row ends early, so that it runs beside the whole ADC's rows instead of after them; sign-off runs each configuration's faults only after its rows.
+- The OpenROAD flow runs on six threads in place of two: the routers' pin access took most of its 3.8 minutes. The routed netlist and its timing are the same.
+
 ## Logic flow and its energy
 Energy of the routed conversion control per conversion at tt (scripts/logic_power.py on each flow run, design runs outside CI):
 
@@ -110,4 +122,3 @@ Energy of the routed conversion control per conversion at tt (scripts/logic_powe
 ## Planted switch fault
 A boost capacitor of 5 x 5 um still gave 65 dB of held-sample SFDR at tt on the schematic, too little to fail the model's SNDR surely. At 4 x 4 um the held-sample SFDR falls to 22.9 dB at tt and 11.5 dB at slow_cold (sampler bench on the extracted core, design runs), and in the CI run of commit 67b3e92 the model's 10-bit SNDR reads 22.7, 11.5 and 43.5 dB at tt, slow_cold and fast_hot.
 
-The CI run of commit 4a9af3f, on an otherwise idle machine, still took 76.7 minutes and 388 CPU minutes: the rows 51.5 minutes and the planted faults 21. Each whole-circuit run takes 5 to 7 CPU minutes with the extracted core when all 8 cores are busy, against 4.6 on a lightly loaded machine, and the model bench 6 to 10. The 30-minute aim is missed and listed in signoff/pending.
