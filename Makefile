@@ -13,11 +13,14 @@ CORE_SCHEMATIC := $(BUILD)/xschem/scira_core.spice
 LAYOUT := $(BUILD)/layout/scira_core.gds
 COSIM := $(BUILD)/rtl/scira_ctrl.vvp
 
-.PHONY: all views layout pictures convert check test-scripts test-rtl signoff crossings offset-sigma clean
+.PHONY: all views core-views layout pictures convert check test-scripts test-rtl signoff crossings offset-sigma clean
 
 all: views convert
 
 views: $(NETLISTS) $(CORE_SCHEMATIC) $(LAYOUT) $(COSIM)
+
+# What the drawn core's own configuration reads
+core-views: $(NETLISTS) $(CORE_SCHEMATIC) $(LAYOUT)
 
 layout: $(LAYOUT)
 
@@ -85,16 +88,26 @@ test-rtl:
 
 # Run every configuration, even after one has failed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORE_CONFIGS := signoff/scira_core.toml
+WHOLE_CONFIGS := $(filter-out $(CORE_CONFIGS),$(CONFIGS))
 
-# The configurations run side by side, so that the drawn core's short run
-# fills cores that the long one leaves idle; each log is printed once done.
-signoff: views
-	@jobs=""; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config started, log in $(BUILD)/signoff_$$name.log"; \
-	  signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
-	done; \
-	status=0; for job in $$jobs; do \
+# The configurations run side by side. The drawn core's starts once its views
+# exist, while the flow still runs; the others wait for every view. Each log is
+# printed once its run is done.
+signoff: core-views
+	@jobs=""; status=0; \
+	start() { \
+	  name=$$(basename $$1 .toml); \
+	  echo "== signoff run $$1 started, log in $(BUILD)/signoff_$$name.log"; \
+	  signoff run $$1 > $(BUILD)/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	}; \
+	for config in $(CORE_CONFIGS); do start $$config; done; \
+	if $(MAKE) --no-print-directory views; then \
+	  for config in $(WHOLE_CONFIGS); do start $$config; done; \
+	else \
+	  echo "== the views failed: $(WHOLE_CONFIGS) not run"; status=1; \
+	fi; \
+	for job in $$jobs; do \
 	  wait $${job%%:*} || status=1; \
 	  echo "== signoff run signoff/$${job#*:}.toml"; \
 	  cat $(BUILD)/signoff_$${job#*:}.log; \

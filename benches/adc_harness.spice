@@ -11,6 +11,9 @@
 * KLU runs these transients about a fifth faster than Sparse. No deck that
 * includes this harness runs .noise, which KLU would break.
 .options klu
+* bypass=1 skips a device's evaluation while its terminals hold still: a fifth
+* less time, the same codes at tt and slow_cold and the residue within 14 uV.
+.options bypass=1
 
 * supplies through 1 ohm, reference through 10 ohm, all ramping from 0 V
 vdda vdda_src 0 pwl(0 0 200n {vdd})
@@ -20,18 +23,16 @@ rddd vddd_src vddd 1
 vref vref_src 0 pwl(0 0 200n {vref})
 rref vref_src vref 10
 
-* bench logic supply for the driving cells
-vbench vbench 0 pwl(0 0 200n {vdd})
+* 20 MHz clock, rising edges at 50 ns multiples from 250 ns
+* Only the logic's co-simulation bridge reads CLK, RST_N and MODE8, so plain
+* sources drive them. The clock starts once the supplies are up. Clock edges
+* during the ramp at slow_cold made ngspice reject a step behind the time
+* Icarus had reached.
+vclk clk 0 pulse(0 {vdd} 249.5n 1n 1n 24n 50n)
 
-* 20 MHz clock through a kit inverter, rising edges at 50 ns multiples from 250 ns
-* The clock starts once the supplies are up. Clock edges during the ramp at
-* slow_cold made ngspice reject a step behind the time Icarus had reached.
-vclk clk_src 0 pulse({vdd} 0 249.5n 1n 1n 24n 50n)
-xclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__inv_2
-
-* reset and mode pins through kit cells
-xrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
-xmode mode_src 0 0 vbench vbench mode8 sky130_fd_sc_hd__buf_2
+* reset and mode pins from the deck's sources
+rrst rst_src rst_n 1
+rmode mode_src mode8 1
 
 * column buffer model on each input
 rinp inp_src vinp 2k

@@ -66,7 +66,9 @@ cwn outn 0 5f
 * trtol=1 holds each step to the truncation error itself, in place of the
 * default sevenfold allowance, so that a 200 ps step limit reads the delay
 * within 0.11% of a 10 ps one, in under half the time of a 20 ps one.
-.options reltol=1e-5 vntol=1e-7 abstol=1e-14 method=gear trtol=1
+* bypass=1 skips a device's evaluation while its terminals hold still: 13%
+* less time, with the delay within 0.5 ps.
+.options reltol=1e-5 vntol=1e-7 abstol=1e-14 method=gear trtol=1 bypass=1
 
 .control
 set num_threads=1

@@ -65,7 +65,9 @@ rholdn xcore.xcmp.xn hold r={rhold} noisy=0
 
 * KLU gives wrong .noise results, so keep the Sparse solver.
 .options sparse
-.options reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear
+* bypass=1 skips a device's evaluation while its terminals hold still; the
+* windows moved by under 1 ps and the noise not at all.
+.options reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear bypass=1
 
 .control
 set num_threads=1

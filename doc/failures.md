@@ -96,6 +96,13 @@ Second round, design runs on copies of that CI run's decks with sign-off's start
 - The planted comparator fault moved to the core's own configuration, whose single row ends early, so that it runs beside the whole ADC's rows instead of after them; sign-off runs each configuration's faults only after its rows.
 - The OpenROAD flow runs on six threads in place of two: the routers' pin access took most of its 3.8 minutes. The routed netlist and its timing are the same.
 
+The CI run of commit 17cb652 took 41.4 minutes and 262 CPU minutes, with the same figures except the comparator delay (5.9241 ns at slow_cold) and the offset shift (0.268 LSB). A whole-circuit run there took 450 CPU s under full load, against 290 s on a lightly loaded machine.
+
+Third round, design runs as above:
+- bypass=1 (a device is not evaluated again while its terminals hold still) in the whole-circuit harness: 273 against 348 CPU s for the static run at tt, the same codes at tt and slow_cold, the residue within 14 uV and the same function codes at fast_hot. In the comparator bench 13% less time with the delay within 0.5 ps, in the offset bench 23% less with the offsets within 6 uV, in the noise bench the same noise. Kept in those four. In the sampler bench it moved the SFDR by 0.1 to 0.2 dB (85.23 to 85.00 dB at fast_hot), so that bench and the held-sample deck keep full evaluation.
+- The kit buffers on CLK, RST_N and MODE8 inside the top level, and the bench's kit drivers of those pins, fed only the co-simulation bridge. Without them the static run at tt took 145 against 244 CPU s (24930 against 34717 time points), with the same codes and the residue 45 uV away. Kept: the pins reach the bridge directly.
+- The drawn core's configuration starts once the core's views exist, while the flow still runs, and its planted comparator fault rebuilds only those views.
+
 ## Logic flow and its energy
 Energy of the routed conversion control per conversion at tt (scripts/logic_power.py on each flow run, design runs outside CI):
 
