@@ -94,8 +94,9 @@ named test or run exists and runs in CI now.
      - medium
      - signoff/scira_core.toml of kind analog with DRC, LVS and extraction.
      - Covered: signoff/scira_core.toml runs DRC, LVS, extraction and
-       comparator_delay on the core alone in CI, and its planted fault (a
-       contact left out of the layout script) must fail lvs.
+       comparator_delay on the core alone in CI, and its planted faults (a
+       contact left out of the layout script, a regular-Vt tail in the
+       comparator) must fail lvs and comparator_delay.
    * - R10
      - The comparator bench stopped at 0.05 V common mode, above the last
        decisions.

@@ -13,16 +13,16 @@ The input is sampled on the top plates of two binary MIM arrays through bootstra
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row of the specification with its result, corner and source, the power by block, the measured full scale and gain, the first code after reset, how to integrate the core and the model, and the main curves. All of it comes from the CI run: `.ci/run` on a clean clone of commit 67b3e92 with an empty HOME, which gave SIGNOFF PASS on both configurations and caught all four planted faults.
+The datasheet, doc/datasheet.md, gives every row of the specification with its result, corner and source, the power by block, the measured full scale and gain, the first code after reset, how to integrate the core and the model, and the main curves. All of it comes from the CI run: `.ci/run` on a clean clone of commit b85d5d8 with an empty HOME, which gave SIGNOFF PASS on both configurations and caught all four planted faults.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | sndr_10b (model) | at least 55 dB | 60.80 dB | fast_hot |
 | sndr_8b (model) | at least 46 dB | 49.02 dB | slow_cold |
 | model_agreement | at most 1 LSB | 1 LSB | every corner |
-| static_error, static_error_mismatch | at most 1.5 LSB | 0.853, 0.856 LSB | fast_hot, tt sample 6 |
+| static_error, static_error_mismatch | at most 1.5 LSB | 0.853, 0.856 LSB | fast_hot, tt sample 1 |
 | function_tt, function | at most 1.5 LSB | 0.45, 1.00 LSB | tt, fast_hot |
-| comparator_delay (extracted) | at most 6 ns | 5.93 ns | slow_cold |
+| comparator_delay (extracted) | at most 6 ns | 5.92 ns | slow_cold |
 | sampler_sfdr (extracted) | at least 68 dB | 85.2 dB | fast_hot |
 | power_10b | at most 80 uW | 36.2 uW | tt |
 | energy_ratio_8b | at most 65% | 62.9% | tt |
@@ -31,9 +31,9 @@ The datasheet, doc/datasheet.md, gives every row of the specification with its r
 | logic_bench, logic_reset, flow_violations | 0 | 0, 0, 0 | |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 5.06, 0.143 ns | |
 
-Two energy budgets of the plan are missed, although the rows that they serve are met: the routed logic takes 25.4 and 15.2 pJ per conversion against 24 and 14 pJ, and the comparator 0.83 and 0.61 pJ per decision against 0.8 and 0.4 pJ. Both stand in signoff/pending. The comparator's delay meets its limit with 1% margin at slow_cold.
+Two energy budgets of the plan are missed, although the rows that they serve are met: the routed logic takes 25.4 and 15.2 pJ per conversion against 24 and 14 pJ, and the comparator 0.83 and 0.61 pJ per decision against 0.8 and 0.4 pJ. Both stand in signoff/pending. The comparator's delay meets its limit with about 1% margin at slow_cold.
 
-A second CI run, on a clean clone of commit 4a9af3f (which changes only how the flow's make is called) on an otherwise idle machine, gave the same figures and SIGNOFF PASS on both configurations. It took 76.7 minutes of wall time and 388 CPU minutes of user time on 8 cores: 4 minutes of tests and flow, 51.5 minutes for the rows and 21 minutes for the planted faults, of which the switch fault reruns the model bench at every corner. That misses the 30-minute aim, and the miss stands in signoff/pending. The whole-circuit benches cost most of the time (each static run takes 5 to 7 CPU minutes with the extracted core when all 8 cores are busy), then the model and agreement benches, which repeat the core's block simulations at every corner.
+That CI run took 22.6 minutes of wall time and 155 CPU minutes of user time on 8 cores, inside the 30-minute aim: 3 minutes of tests and flow, 17 minutes for the whole ADC's rows, with the drawn core's configuration and its planted faults beside them, and 2.5 minutes for the remaining planted faults. The whole-circuit benches cost most of it. doc/failures.md (CI time) records how the time came down from 76.7 minutes.
 
 ![Core layout](doc/scira_core_layout.png)
 

@@ -55,7 +55,7 @@ The first conversion starts at the third rising CLK edge after RST_N is released
 
 ## Results
 
-Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit 67b3e92, with an empty HOME (the CI run). It gave SIGNOFF PASS on both configurations. The worst corner is given, over tt, slow_cold and fast_hot, and over 8 fixed-seed mismatch samples at tt where the row has them. The source column says what was simulated: "extracted" is the core (both switches and the comparator) extracted from its layout, with the arrays, drivers and kit cells as schematics; "routed" is the conversion control from the OpenROAD flow; "model" is the real-number model with its parameters fitted at that corner from block simulations of the extracted core.
+Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit b85d5d8, with an empty HOME (the CI run). It gave SIGNOFF PASS on both configurations. The worst corner is given, over tt, slow_cold and fast_hot, and over 8 fixed-seed mismatch samples at tt where the row has them. The source column says what was simulated: "extracted" is the core (both switches and the comparator) extracted from its layout, with the arrays, drivers and kit cells as schematics; "routed" is the conversion control from the OpenROAD flow; "model" is the real-number model with its parameters fitted at that corner from block simulations of the extracted core.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -63,10 +63,10 @@ Every figure below comes from one sign-off run: `.ci/run` on a clean clone of co
 | sndr_8b: SNDR, near-Nyquist, -1 dBFS, 8-bit | at least 46 dB | 49.02 dB | slow_cold | model |
 | model_agreement: model against transistor codes at 8 static levels | at most 1 LSB | 1 LSB | every corner | model and extracted |
 | static_error: 8 levels over 95% of full scale, 10-bit, after an endpoint fit | at most 1.5 LSB | 0.853 LSB | fast_hot | extracted, routed logic |
-| static_error_mismatch: the same, 8 mismatch samples | at most 1.5 LSB | 0.856 LSB | tt, sample 6 | extracted, routed logic |
+| static_error_mismatch: the same, 8 mismatch samples | at most 1.5 LSB | 0.856 LSB | tt, sample 1 | extracted, routed logic |
 | function_tt: whole circuit from power-up, both modes | at most 1.5 LSB | 0.45 LSB | tt | extracted, routed logic |
 | function: the same at every corner | at most 1.5 LSB | 1.00 LSB | fast_hot | extracted, routed logic |
-| comparator_delay: 0.5 mV overdrive, 10-bit pair | at most 6 ns | 5.93 ns | slow_cold | extracted |
+| comparator_delay: 0.5 mV overdrive, 10-bit pair | at most 6 ns | 5.92 ns | slow_cold | extracted |
 | sampler_sfdr: held samples, near-Nyquist input | at least 68 dB | 85.2 dB | fast_hot | extracted |
 | power_10b: VDDA and VREF plus the logic | at most 80 uW | 36.2 uW | tt | extracted, routed logic |
 | energy_ratio_8b: 8-bit energy per conversion against 10-bit | at most 65% | 62.9% | tt | extracted, routed logic |

@@ -92,7 +92,7 @@ Second round, design runs on copies of that CI run's decks with sign-off's start
 - Offset bench: at 200 ps a decision 0.22 mV from the threshold went wrong at 0.3 V common mode (the model's narrow search found -0.44 mV, where 50 and 100 ps find 0 within 0.22 mV). Kept 100 ps, where the offsets of two mismatch samples stayed within one search step (0.1 mV) of the 50 ps run. The later common modes now start from a 2 mV span around the offset before them and run two rounds, falling back to the whole span, so a sample takes 9 transients in place of 12. Together: 219 CPU s a sample against about 470.
 - Noise bench: a 25 ps step limit in place of 5 ps gave the same windows within 1 ps and the same noise within 0.1 uV, at a fifth of the time. Kept.
 - Whole-circuit harness: a 10 ns step limit in place of the 1 ns print step cut the static run at tt from 379 to 289 CPU s with the same codes and the residue within 1.2 uV. Kept. Gear integration on top of it gave no gain and was dropped.
-- The model and agreement benches run their block simulations side by side, the agreement's static run among them. With the faster searches the model bench at tt took 292 CPU s and 100 s of wall time, against 703 CPU s and 18 minutes in CI.
+- The model and agreement benches run their block simulations side by side, the agreement's static run among them. In a design run at tt, with the offset search's step limit still at 200 ps, the model bench took 292 CPU s and 100 s of wall time, against 703 CPU s and 18 minutes in CI.
 - The planted comparator fault moved to the core's own configuration, whose single row ends early, so that it runs beside the whole ADC's rows instead of after them; sign-off runs each configuration's faults only after its rows.
 - The OpenROAD flow runs on six threads in place of two: the routers' pin access took most of its 3.8 minutes. The routed netlist and its timing are the same.
 
@@ -102,6 +102,8 @@ Third round, design runs as above:
 - bypass=1 (a device is not evaluated again while its terminals hold still) in the whole-circuit harness: 273 against 348 CPU s for the static run at tt, the same codes at tt and slow_cold, the residue within 14 uV and the same function codes at fast_hot. In the comparator bench 13% less time with the delay within 0.5 ps, in the offset bench 23% less with the offsets within 6 uV, in the noise bench the same noise. Kept in those four. In the sampler bench it moved the SFDR by 0.1 to 0.2 dB (85.23 to 85.00 dB at fast_hot), so that bench and the held-sample deck keep full evaluation.
 - The kit buffers on CLK, RST_N and MODE8 inside the top level, and the bench's kit drivers of those pins, fed only the co-simulation bridge. Without them the static run at tt took 145 against 244 CPU s (24930 against 34717 time points), with the same codes and the residue 45 uV away. Kept: the pins reach the bridge directly.
 - The drawn core's configuration starts once the core's views exist, while the flow still runs, and its planted comparator fault rebuilds only those views.
+
+The CI run of commit b85d5d8 took 22.6 minutes and 155 CPU minutes on an otherwise idle machine, inside the 30-minute aim: 3 minutes for the views and tests, 17 for the whole ADC's rows (the drawn core's configuration, with its two planted faults, ended beside them after 9.5 minutes) and 2.5 for the other two planted faults. SIGNOFF PASS on both configurations, with the same codes at every corner as the CI run of commit 67b3e92 and the comparator delay at 5.9237 ns.
 
 ## Logic flow and its energy
 Energy of the routed conversion control per conversion at tt (scripts/logic_power.py on each flow run, design runs outside CI):
