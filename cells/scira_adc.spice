@@ -36,7 +36,8 @@ xbon OUTN VSS VSS VDDD VDDD outn_b sky130_fd_sc_hd__buf_2
 * conversion control in co-simulation
 * The d_cosim model scira_ctrl_dut is declared by the testbench, which names the Icarus image.
 * CLK, RST_N and MODE8 reach the bridge straight from the pins: no analog block
-* reads them, and kit buffers there took two fifths of every whole-circuit run.
+* reads them, and kit buffers there, with the bench's kit drivers of those pins,
+* took two fifths of every whole-circuit run's time.
 abin [CLK RST_N MODE8 outp_b outn_b] [clk_x rstn_x mode8_x outp_x outn_x] scira_bridge_in
 actl [clk_x rstn_x mode8_x outp_x outn_x] [sample_x clkc_x sel8_x dp8_x dp7_x dp6_x dp5_x dp4_x dp3_x dp2_x dp1_x dp0_x dn8_x dn7_x dn6_x dn5_x dn4_x dn3_x dn2_x dn1_x dn0_x dout9_x dout8_x dout7_x dout6_x dout5_x dout4_x dout3_x dout2_x dout1_x dout0_x dmode_x dvalid_x] scira_ctrl_dut
 about [sample_x clkc_x sel8_x] [sample_d clkc_d sel8_d] scira_bridge_out
