@@ -46,24 +46,19 @@ $(LAYOUT): layout/scira_core.tcl layout/scira_bootstrap.tcl layout/scira_compara
 
 # Draw the bottom-plate driver leaf in Magic from its Tcl script
 DRIVER_LAYOUT := $(BUILD)/layout/scira_driver.gds
-DRIVER_EXTRACTED := $(BUILD)/layout/scira_driver.pex.spice
 
 .PHONY: driver-views
 
-views: $(DRIVER_LAYOUT) $(DRIVER_EXTRACTED)
+views: $(DRIVER_LAYOUT)
 
-driver-views: $(BUILD)/xschem/scira_driver.spice $(DRIVER_LAYOUT) $(DRIVER_EXTRACTED)
+driver-views: $(BUILD)/xschem/scira_driver.spice $(DRIVER_LAYOUT)
 
 $(DRIVER_LAYOUT): layout/scira_driver.tcl
 	@mkdir -p $(@D)
-	@rm -f $@ $(DRIVER_EXTRACTED)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/scira_driver.tcl) \
 	  > scira_driver.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of scira_driver is empty, see $(@D)/scira_driver.log"; exit 1; }
-
-# The layout script extracts the driver's netlist in the same run
-$(DRIVER_EXTRACTED): $(DRIVER_LAYOUT)
-	@test -s $@ || { echo "no extracted netlist of scira_driver, see $(@D)/scira_driver.log"; exit 1; }
 
 # Picture of the drawn core for the README, committed
 pictures: $(LAYOUT)
@@ -109,20 +104,20 @@ test-rtl:
 
 # Run every configuration, even after one has failed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORE_CONFIGS := signoff/scira_core.toml
-WHOLE_CONFIGS := $(filter-out $(CORE_CONFIGS),$(CONFIGS))
+EARLY_CONFIGS := signoff/scira_core.toml signoff/scira_driver.toml
+WHOLE_CONFIGS := $(filter-out $(EARLY_CONFIGS),$(CONFIGS))
 
-# The configurations run side by side. The drawn core's starts once its views
+# The configurations run side by side. The drawn leaves' start once their views
 # exist, while the flow still runs; the others wait for every view. Each log is
 # printed once its run is done.
-signoff: core-views
+signoff: core-views driver-views
 	@jobs=""; status=0; \
 	start() { \
 	  name=$$(basename $$1 .toml); \
 	  echo "== signoff run $$1 started, log in $(BUILD)/signoff_$$name.log"; \
 	  signoff run $$1 > $(BUILD)/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	}; \
-	for config in $(CORE_CONFIGS); do start $$config; done; \
+	for config in $(EARLY_CONFIGS); do start $$config; done; \
 	if $(MAKE) --no-print-directory views; then \
 	  for config in $(WHOLE_CONFIGS); do start $$config; done; \
 	else \

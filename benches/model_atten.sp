@@ -26,8 +26,12 @@ rsr vr0 vref 10
 * conversion A, -swing for conversion B, 0 for the charge steps. Each level
 * changes after the plates have returned, because a step at the pins reaches
 * the held top plates through the open switches and would add to the steps.
-vsigp srcp 0 pwl(0 0 1u {0.6+swing/2} 3.98u {0.6+swing/2} 3.981u {0.6-swing/2} 4.98u {0.6-swing/2} 4.981u 0.6)
-vsign srcn 0 pwl(0 0 1u {0.6-swing/2} 3.98u {0.6-swing/2} 3.981u {0.6+swing/2} 4.98u {0.6+swing/2} 4.981u 0.6)
+* That feedthrough is measured on its own at the end, with a 1 V differential
+* step of the pins at 5.76 us.
+vsigp srcp 0 pwl(0 0 1u {0.6+swing/2} 3.98u {0.6+swing/2} 3.981u {0.6-swing/2} 4.98u {0.6-swing/2} 4.981u 0.6
++ 5.76u 0.6 5.761u 1.1)
+vsign srcn 0 pwl(0 0 1u {0.6-swing/2} 3.98u {0.6-swing/2} 3.981u {0.6+swing/2} 4.98u {0.6+swing/2} 4.981u 0.6
++ 5.76u 0.6 5.761u 0.1)
 rinp srcp inp 2k
 cinp inp 0 1p
 rinn srcn inn 2k
@@ -57,24 +61,46 @@ xap topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 scira_cdac
 xan topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 scira_cdac
 
 * bottom-plate drivers
-xdp8 dp8 bp8 vref 0 scira_driver m=8
-xdp7 dp7 bp7 vref 0 scira_driver m=4
-xdp6 dp6 bp6 vref 0 scira_driver m=2
-xdp5 dp5 bp5 vref 0 scira_driver m=1
-xdp4 dp4 bp4 vref 0 scira_driver m=1
-xdp3 dp3 bp3 vref 0 scira_driver m=1
-xdp2 dp2 bp2 vref 0 scira_driver m=1
-xdp1 dp1 bp1 vref 0 scira_driver m=1
-xdp0 dp0 bp0 vref 0 scira_driver m=1
-xdn8 dn8 bn8 vref 0 scira_driver m=8
-xdn7 dn7 bn7 vref 0 scira_driver m=4
-xdn6 dn6 bn6 vref 0 scira_driver m=2
-xdn5 dn5 bn5 vref 0 scira_driver m=1
-xdn4 dn4 bn4 vref 0 scira_driver m=1
-xdn3 dn3 bn3 vref 0 scira_driver m=1
-xdn2 dn2 bn2 vref 0 scira_driver m=1
-xdn1 dn1 bn1 vref 0 scira_driver m=1
-xdn0 dn0 bn0 vref 0 scira_driver m=1
+xdp8_0 dp8 bp8 vref 0 scira_driver
+xdp8_1 dp8 bp8 vref 0 scira_driver
+xdp8_2 dp8 bp8 vref 0 scira_driver
+xdp8_3 dp8 bp8 vref 0 scira_driver
+xdp8_4 dp8 bp8 vref 0 scira_driver
+xdp8_5 dp8 bp8 vref 0 scira_driver
+xdp8_6 dp8 bp8 vref 0 scira_driver
+xdp8_7 dp8 bp8 vref 0 scira_driver
+xdp7_0 dp7 bp7 vref 0 scira_driver
+xdp7_1 dp7 bp7 vref 0 scira_driver
+xdp7_2 dp7 bp7 vref 0 scira_driver
+xdp7_3 dp7 bp7 vref 0 scira_driver
+xdp6_0 dp6 bp6 vref 0 scira_driver
+xdp6_1 dp6 bp6 vref 0 scira_driver
+xdp5 dp5 bp5 vref 0 scira_driver
+xdp4 dp4 bp4 vref 0 scira_driver
+xdp3 dp3 bp3 vref 0 scira_driver
+xdp2 dp2 bp2 vref 0 scira_driver
+xdp1 dp1 bp1 vref 0 scira_driver
+xdp0 dp0 bp0 vref 0 scira_driver
+xdn8_0 dn8 bn8 vref 0 scira_driver
+xdn8_1 dn8 bn8 vref 0 scira_driver
+xdn8_2 dn8 bn8 vref 0 scira_driver
+xdn8_3 dn8 bn8 vref 0 scira_driver
+xdn8_4 dn8 bn8 vref 0 scira_driver
+xdn8_5 dn8 bn8 vref 0 scira_driver
+xdn8_6 dn8 bn8 vref 0 scira_driver
+xdn8_7 dn8 bn8 vref 0 scira_driver
+xdn7_0 dn7 bn7 vref 0 scira_driver
+xdn7_1 dn7 bn7 vref 0 scira_driver
+xdn7_2 dn7 bn7 vref 0 scira_driver
+xdn7_3 dn7 bn7 vref 0 scira_driver
+xdn6_0 dn6 bn6 vref 0 scira_driver
+xdn6_1 dn6 bn6 vref 0 scira_driver
+xdn5 dn5 bn5 vref 0 scira_driver
+xdn4 dn4 bn4 vref 0 scira_driver
+xdn3 dn3 bn3 vref 0 scira_driver
+xdn2 dn2 bn2 vref 0 scira_driver
+xdn1 dn1 bn1 vref 0 scira_driver
+xdn0 dn0 bn0 vref 0 scira_driver
 
 * driver inputs through kit inverters
 xep8 ep8 0 0 vddd vddd dp8 sky130_fd_sc_hd__inv_1
@@ -128,7 +154,7 @@ vqn qn topn 0
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(clkc) v(vddd) i(vqp) i(vqn)
+save v(topp) v(topn) v(inp) v(inn) v(clkc) v(vddd) i(vqp) i(vqn)
 tran 5n 5.8u
 
 * top plates 0.5 ns before each CLKC edge, as the offset bench reads them,
@@ -178,6 +204,28 @@ let charge[1] = qn
 let rise = vector(2)
 let rise[0] = p1 - p0
 let rise[1] = n1 - n0
+
+* held difference against the pins' difference across the pin step
+let fp0 = 0
+let fn0 = 0
+let fp1 = 0
+let fn1 = 0
+let pp0 = 0
+let pn0 = 0
+let pp1 = 1
+let pn1 = 1
+meas tran fp0 find v(topp) at=5.755u
+meas tran fn0 find v(topn) at=5.755u
+meas tran pp0 find v(inp) at=5.755u
+meas tran pn0 find v(inn) at=5.755u
+meas tran fp1 find v(topp) at=5.795u
+meas tran fn1 find v(topn) at=5.795u
+meas tran pp1 find v(inp) at=5.795u
+meas tran pn1 find v(inn) at=5.795u
+let pin_step = (pp1 - pn1) - (pp0 - pn0)
+let feed_ratio = ((fp1 - fn1) - (fp0 - fn0)) / pin_step
+echo pin_step_v = $&pin_step
+echo feed_ratio = $&feed_ratio
 
 * write both tables for the fit
 set run = $curplot

@@ -110,28 +110,4 @@ select top cell
 save scira_driver
 gds write scira_driver.gds
 
-# Extract the netlist that the benches simulate, capacitance only
-extract do local
-extract no resistance
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o scira_driver.pex.spice
-
-# Give every device an m of its own. The driver is instanced with m = 8, and
-# ngspice drops an instance's m at a subcircuit call that has no m when the
-# subcircuit it calls takes parameters, as the kit's devices do.
-set file [open scira_driver.pex.spice]
-set netlist [read $file]
-close $file
-set file [open scira_driver.pex.spice w]
-foreach line [split [string trimright $netlist] "\n"] {
-    if {[string match {X*} $line]} {
-        append line " m=1"
-    }
-    puts $file $line
-}
-close $file
 quit -noprompt

@@ -31,6 +31,8 @@ NAMES = (
     "held_t0_s",
     "held_t1_s_per_v",
     "held_t2_s_per_v2",
+    "held_feed",
+    "dac_weights",
     "cmp_offset_cm_v",
     "cmp_offset_10b_v",
     "cmp_offset_8b_v",
@@ -39,8 +41,9 @@ NAMES = (
     "dac_unit_sigma",
     "seed",
 )
-TABLES = ("cmp_offset_cm_v", "cmp_offset_10b_v", "cmp_offset_8b_v")
-TABLE_POINTS = 4
+# Table lengths: the offset tables at four common modes, and the array's
+# weights of bits 0 to 8 and the dummy unit
+TABLES = {"cmp_offset_cm_v": 4, "cmp_offset_10b_v": 4, "cmp_offset_8b_v": 4, "dac_weights": 10}
 POSITIVE = ("vref_v", "c_array_f", "atten_p", "atten_n")
 NOT_NEGATIVE = ("cmp_noise_10b_v", "cmp_noise_8b_v", "dac_unit_sigma")
 
@@ -81,8 +84,8 @@ def read_params(path):
         if not all(math.isfinite(x) for x in numbers):
             raise ModelError(f"{where}: '{value}' is not finite for {name}")
         if name in TABLES:
-            if len(numbers) != TABLE_POINTS:
-                raise ModelError(f"{where}: {name} needs {TABLE_POINTS} values, found {len(numbers)}")
+            if len(numbers) != TABLES[name]:
+                raise ModelError(f"{where}: {name} needs {TABLES[name]} values, found {len(numbers)}")
             params[name] = numbers
         else:
             if len(numbers) != 1:
@@ -105,6 +108,9 @@ def check_params(path, params):
             raise ModelError(f"{path}: {name} must not be negative, not {params[name]}")
     if params["temp_c"] <= -273.15:
         raise ModelError(f"{path}: temp_c {params['temp_c']} is below absolute zero")
+    weights = params["dac_weights"]
+    if any(w <= 0 for w in weights):
+        raise ModelError(f"{path}: dac_weights must be positive, not {weights}")
     cm = params["cmp_offset_cm_v"]
     if any(high <= low for low, high in zip(cm, cm[1:])):
         raise ModelError(f"{path}: cmp_offset_cm_v must ascend, not {cm}")
@@ -180,7 +186,30 @@ def read_codes(path, count, bits):
             raise ModelError(f"{path}: bad line '{row}'")
 
 
-def run(params_path, mode, out, sine=None, levels=None, noise=True, mismatch=True):
+def read_residues(path, count):
+    """Check the residues file that the model wrote; returns the residues in V."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != ["index", "residue_v"]:
+        raise ModelError(f"{path}: the header is missing")
+    values = []
+    for number, row in enumerate(lines[1:]):
+        words = row.split()
+        try:
+            if len(words) != 2 or int(words[0]) != number:
+                raise ValueError
+            value = float(words[1])
+        except ValueError:
+            raise ModelError(f"{path}: bad line '{row}'") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: residue '{words[1]}' is not finite")
+        values.append(value)
+    if len(values) != count:
+        raise ModelError(f"{path}: {len(values)} residues, expected {count}")
+    return values
+
+
+def run(params_path, mode, out, sine=None, levels=None, noise=True, mismatch=True, residues=None,
+        level_step_ns=None):
     params = read_params(params_path)
     out = Path(out).resolve()
     folder = out.parent
@@ -211,6 +240,14 @@ def run(params_path, mode, out, sine=None, levels=None, noise=True, mismatch=Tru
         level_file = folder / (out.stem + ".levels")
         level_file.write_text("".join(f"{level!r}\n" for level in levels))
         args.append(f"+levels={level_file}")
+        if level_step_ns is not None:
+            if level_step_ns <= 0:
+                raise ModelError(f"a level step needs a positive delay, not {level_step_ns}")
+            args.append(f"+level_step_ns={level_step_ns!r}")
+    if residues is not None:
+        residues = Path(residues).resolve()
+        residues.unlink(missing_ok=True)
+        args.append(f"+residues={residues}")
     args.append(f"+count={count}")
 
     # Compile and run
@@ -232,8 +269,14 @@ def run(params_path, mode, out, sine=None, levels=None, noise=True, mismatch=Tru
         if not out.is_file():
             raise ModelError(f"the model wrote no codes to {out}")
         read_codes(out, count, 8 if mode == "8b" else 10)
+        if residues is not None:
+            if not residues.is_file():
+                raise ModelError(f"the model wrote no residues to {residues}")
+            read_residues(residues, count)
     except ModelError:
         out.unlink(missing_ok=True)
+        if residues is not None:
+            residues.unlink(missing_ok=True)
         raise
     print(f"wrote {count} codes to {out}", flush=True)
 
@@ -255,10 +298,14 @@ def main(argv=None):
     stimulus = parser.add_mutually_exclusive_group(required=True)
     stimulus.add_argument("--sine", type=int, metavar="POINTS", help="coherent near-Nyquist sine at -1 dBFS")
     stimulus.add_argument("--levels", type=parse_levels, help="differential DC levels in V, space separated")
+    parser.add_argument("--level-step-ns", type=float,
+                        help="with --levels: step to the next level this long after each fall of SAMPLE")
+    parser.add_argument("--residues", help="file for the top-plate difference at each code's last decision")
     args = parser.parse_args(argv)
     try:
         run(args.params, args.mode, args.out, sine=args.sine, levels=args.levels,
-            noise=args.noise == "on", mismatch=args.mismatch == "on")
+            noise=args.noise == "on", mismatch=args.mismatch == "on", residues=args.residues,
+            level_step_ns=args.level_step_ns)
     except (ModelError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

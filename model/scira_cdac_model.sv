@@ -17,7 +17,7 @@ module scira_cdac_model
     real step;
     real moved;
 
-    // Draw each bit's mismatch once per run
+    // Draw each bit's mismatch once per run, around its drawn weight
     // The dummy unit draws too and the weights are scaled back to 512 units,
     // so the attenuation keeps the whole array's spread.
     initial begin
@@ -27,10 +27,11 @@ module scira_cdac_model
         sigma = mismatch_on() ? parameter_value("dac_unit_sigma") : 0.0;
         total = 0.0;
         for (int k = 0; k < 9; k++) begin
-            weight[k] = 2.0**k * (1.0 + sigma / $sqrt(2.0**k) * gauss());
+            weight[k] = list_entry("dac_weights", k, WEIGHT_POINTS)
+                        * (1.0 + sigma / $sqrt(2.0**k) * gauss());
             total += weight[k];
         end
-        dummy = 1.0 + sigma * gauss();
+        dummy = list_entry("dac_weights", 9, WEIGHT_POINTS) * (1.0 + sigma * gauss());
         total += dummy;
         for (int k = 0; k < 9; k++)
             weight[k] *= UNITS / total;

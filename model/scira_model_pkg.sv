@@ -5,6 +5,7 @@ package scira_model_pkg;
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam int  TABLE_POINTS = 4;
+    localparam int  WEIGHT_POINTS = 10;
 
     int state;
     bit seeded = 1'b0;
@@ -26,6 +27,29 @@ package scira_model_pkg;
         if ($sscanf(text, "%f,%f,%f,%f", values[0], values[1], values[2], values[3]) != TABLE_POINTS)
             $fatal(1, "model parameter %s must hold %0d values, not '%s'", name, TABLE_POINTS, text);
         return values[index];
+    endfunction
+
+    // Read one entry of a comma-separated list of a given length
+    function automatic real list_entry(input string name, input int index, input int count);
+        string text;
+        int    start;
+        int    field;
+        real   value;
+        if (!$value$plusargs({name, "=%s"}, text))
+            $fatal(1, "model parameter %s is not given", name);
+        start = 0;
+        field = 0;
+        value = 0.0;
+        for (int i = 0; i <= text.len(); i++)
+            if (i == text.len() || text[i] == ",") begin
+                if (field == index && $sscanf(text.substr(start, i - 1), "%f", value) != 1)
+                    $fatal(1, "model parameter %s has an unreadable entry in '%s'", name, text);
+                field++;
+                start = i + 1;
+            end
+        if (field != count)
+            $fatal(1, "model parameter %s must hold %0d values, not '%s'", name, count, text);
+        return value;
     endfunction
 
     function automatic bit noise_on();

@@ -44,6 +44,10 @@ module scira_model_tb;
     real    levels[$];
     string  codes_path;
     int     codes_file;
+    string  residues_path;
+    int     residues_file = 0;
+    bit     step_in_hold;
+    real    step_delay_ns;
 
     initial begin
         string levels_path;
@@ -80,6 +84,15 @@ module scira_model_tb;
         if (codes_file == 0)
             $fatal(1, "cannot write %s", codes_path);
         $fdisplay(codes_file, "index input_v code");
+        if ($value$plusargs("residues=%s", residues_path)) begin
+            residues_file = $fopen(residues_path, "w");
+            if (residues_file == 0)
+                $fatal(1, "cannot write %s", residues_path);
+            $fdisplay(residues_file, "index residue_v");
+        end
+        step_in_hold = $value$plusargs("level_step_ns=%f", step_delay_ns);
+        if (step_in_hold && (sine || step_delay_ns <= 0.0))
+            $fatal(1, "a level step needs levels and a positive delay");
         $display("converting %0d %0s in %0d-bit mode", count, sine ? "sine points" : "levels",
                  mode8 ? 8 : 10);
     end
@@ -119,10 +132,26 @@ module scira_model_tb;
     int level_index = 0;
 
     always @(posedge adc.SAMPLE)
-        if (!sine) begin
+        if (!sine && !step_in_hold) begin
             drive(levels[level_index], 0.0);
             if (primed && level_index < count - 1)
                 level_index++;
+        end
+
+    // Or step to the next level a fixed delay into each hold phase, as the
+    // transistor benches do, so that the held plates see the pins move
+    int holds = 0;
+
+    always @(negedge adc.SAMPLE)
+        if (!sine && step_in_hold && RST_N === 1'b1) begin
+            int next;
+            next = holds == 0 ? 0 : level_index + 1;
+            holds++;
+            #(step_delay_ns * 1ns);
+            if (next < count) begin
+                level_index = next;
+                drive(levels[level_index], 0.0);
+            end
         end
 
     initial drive(0.0, 0.0);
@@ -137,7 +166,13 @@ module scira_model_tb;
             primed = 1'b1;
         end
 
-    // Write each code as DVALID flags it
+    // Keep the top-plate difference that each decision reads
+    real residue = 0.0;
+
+    always @(posedge adc.CLKC)
+        residue = adc.TOPP - adc.TOPN;
+
+    // Write each code as DVALID flags it, with the last decision's residue
     int index = 0;
 
     always @(negedge CLK)
@@ -148,11 +183,15 @@ module scira_model_tb;
                 $fatal(1, "code %0d has no sample", index);
             $fdisplay(codes_file, "%0d %.9e %0d", index, inputs.pop_front(),
                       mode8 ? DOUT[9:2] : DOUT);
+            if (residues_file != 0)
+                $fdisplay(residues_file, "%0d %.9e", index, residue);
             index++;
             if (index % 1024 == 0 || index == count)
                 $display("%0d of %0d codes at %0.1f us", index, count, $realtime / 1us);
             if (index == count) begin
                 $fclose(codes_file);
+                if (residues_file != 0)
+                    $fclose(residues_file);
                 $finish;
             end
         end

@@ -17,8 +17,11 @@ module scira_switch_model
     real h0, h1, h2, h3;
     real t0, t1, t2;
     real ktc_sigma;
+    real feed;
     real held_p;
     real held_n;
+    real pin_p;
+    real pin_n;
 
     // Load the held-sample fit and the kT/C noise
     initial begin
@@ -30,6 +33,7 @@ module scira_switch_model
         t0 = parameter_value("held_t0_s");
         t1 = parameter_value("held_t1_s_per_v");
         t2 = parameter_value("held_t2_s_per_v2");
+        feed = parameter_value("held_feed");
         ktc_sigma = $sqrt(BOLTZMANN * (parameter_value("temp_c") + 273.15)
                           / parameter_value("c_array_f"));
         if (!noise_on())
@@ -48,10 +52,14 @@ module scira_switch_model
         held = h0 + h1 * x + h2 * x**2 + h3 * x**3 + (t0 + t1 * x + t2 * x**2) * slope;
         held_p = cm + held / 2.0 + ktc_sigma * gauss();
         held_n = cm - held / 2.0 + ktc_sigma * gauss();
+        pin_p = VINP;
+        pin_n = VINN;
     end
 
     // Track the input while SAMPLE is high
-    assign HOLDP = SAMPLE ? VINP : held_p;
-    assign HOLDN = SAMPLE ? VINN : held_n;
+    // While it holds, a pin that moves still reaches its top plate through the
+    // open switch's capacitance, by feed of the pin's step.
+    assign HOLDP = SAMPLE ? VINP : held_p + feed * (VINP - pin_p);
+    assign HOLDN = SAMPLE ? VINN : held_n + feed * (VINN - pin_n);
 
 endmodule

@@ -113,7 +113,7 @@ def report_static(found):
     codes = [c["code"] for c in points]
     for c in points:
         print(f"level {c['vin']:+.4f} V: code {c['code']}")
-    _, _, error = endpoint_fit(levels, codes)
+    slope, _, error = endpoint_fit(levels, codes)
     ends = [codes[int(np.argmin(levels))], codes[int(np.argmax(levels))]]
     faults = transfer_faults(levels, codes, 10, OFFSET_BOUND_V[10])
     for fault in faults:
@@ -122,6 +122,8 @@ def report_static(found):
     if not np.isfinite(residue):
         raise RecordError("no decision found in the last conversion")
     print(f"error_lsb = {error:.3f}")
+    # Full scale of the fitted line: the span of 1024 codes in volts
+    print(f"full_scale_v = {2 ** BITS[0] / slope:.4f}")
     print(f"end_clipped = {sum(1 for c in ends if c in (0, 1023))}")
     print(f"transfer_faults = {len(faults)}")
     print(f"residue_mv = {residue * 1e3:.4f}")

@@ -26,6 +26,7 @@ SAMPLE_RATE = {"10b": 1e6, "8b": 2e6}
 # own span.
 NARROW_SEARCH = {"first_span": "2m", "rounds": 1, "next_span": "2m", "next_rounds": 1}
 WIDE_SEARCH = {"first_span": "36m", "rounds": 2}
+WEIGHTS_DECK = "cdac.sp"
 
 
 class BenchError(RuntimeError):
@@ -127,7 +128,11 @@ def characterise(setting, noise=True, pairs=(10, 8), extra=None):
         # take held samples in the sampler bench's circuit
         return simulate(setting, "sampler.sp", "held", cpu, control="model_held.spice")[0]
 
-    tasks = {"atten": atten, "held": held}
+    def weights():
+        # measure each bit's capacitance to the top plate on the array alone
+        return simulate(setting, WEIGHTS_DECK, "weights", cpu)[0]
+
+    tasks = {"atten": atten, "held": held, "weights": weights}
     # search the comparator's offset, and estimate its noise
     for bits in pairs:
         tasks[f"offset_{bits}b"] = lambda bits=bits: search_offset(setting, bits, cpu)
@@ -140,7 +145,9 @@ def characterise(setting, noise=True, pairs=(10, 8), extra=None):
     params = setting["folder"] / "model.params"
     values, notes, figures = model_fit.fit_all(done["held"] / "model_held_wave.txt",
                                                done["atten"] / "model_atten_steps.txt",
-                                               done["atten"] / "model_atten_charge.txt", done["offset_10b"],
+                                               done["atten"] / "model_atten_charge.txt",
+                                               done["atten"] / "atten.log", done["weights"] / "weights.log",
+                                               done["offset_10b"],
                                                done.get("offset_8b"), done.get("noise"), setting["temp"],
                                                setting["vref"])
     model_fit.write_params(params, values, notes)
@@ -157,7 +164,10 @@ def print_parameters(values, figures, skip=()):
         if name in ("cmp_offset_cm_v", "seed", "dac_unit_sigma", "temp_c", "vref_v") or name in skip:
             continue
         value = values[name]
-        if isinstance(value, list):
+        if name == "dac_weights":
+            for label, weight in zip([f"bit{k}" for k in range(9)] + ["dummy"], value):
+                say(f"dac_weight_{label} = {weight:.6g}")
+        elif isinstance(value, list):
             for cm, point in zip(model_fit.OFFSET_CM_V, value):
                 say(f"{name[:-2]}_{int(round(cm * 1000))}mv_v = {point:.6g}")
         else:

@@ -28,9 +28,14 @@ CHARGE_COLUMNS = ["side", "charge_c", "rise_v"]
 HELD_TERMS = ["held_h0_v", "held_h1", "held_h2_per_v", "held_h3_per_v2",
               "held_t0_s", "held_t1_s_per_v", "held_t2_s_per_v2"]
 NAMES = ["temp_c", "vref_v", "c_array_f", "atten_p", "atten_n", "held_cm_v"] + HELD_TERMS + [
-    "cmp_offset_cm_v", "cmp_offset_10b_v", "cmp_offset_8b_v", "cmp_noise_10b_v", "cmp_noise_8b_v",
+    "held_feed", "dac_weights", "cmp_offset_cm_v", "cmp_offset_10b_v", "cmp_offset_8b_v", "cmp_noise_10b_v", "cmp_noise_8b_v",
     "dac_unit_sigma", "seed"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# Capacitance of each bit to the top plate, bits 0 to 8, then the dummy unit,
+# as the array bench prints them
+WEIGHT_FIGURES = [f"c_bit{k}_ff" for k in range(9)] + ["c_dummy_ff"]
+# A feed ratio outside this range is a broken measurement, not a switch
+FEED_RANGE = (0.0, 0.01)
 
 
 class FitError(RuntimeError):
@@ -156,6 +161,35 @@ def fit_capacitance(charge):
     return float(np.mean(values)), values
 
 
+def fit_weights(capacitance):
+    """Weights of bits 0 to 8 and the dummy unit in units of the fitted unit.
+
+    The unit is the least-squares fit of C_k = u 2^k over the nine bits, as the
+    array's weight row takes it. Returns the ten weights and the sum of the
+    nine bits' error magnitudes in units.
+    """
+    values = np.asarray(capacitance, dtype=float)
+    if values.shape != (10,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError(f"expected ten positive capacitances, found {list(values)}")
+    ideal = 2.0 ** np.arange(9)
+    unit = float(np.dot(values[:9], ideal) / np.dot(ideal, ideal))
+    weights = values / unit
+    return [float(w) for w in weights], float(np.sum(np.abs(weights[:9] - ideal)))
+
+
+def read_weights(text, where="the array log"):
+    """Capacitance of each bit and the dummy unit, in F, from the array bench's log."""
+    return [find_figure(text, name, where) * 1e-15 for name in WEIGHT_FIGURES]
+
+
+def read_feed(text, where="the array deck's log"):
+    """Share of a differential pin step that reaches the held difference."""
+    feed = find_figure(text, "feed_ratio", where)
+    if not FEED_RANGE[0] <= feed < FEED_RANGE[1]:
+        raise FitError(f"{where}: feed_ratio {feed:g} is outside {FEED_RANGE[0]:g} to {FEED_RANGE[1]:g}")
+    return feed
+
+
 def find_figure(text, name, where):
     """The value printed as `name = number`, exactly once."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
@@ -204,7 +238,7 @@ def write_params(path, values, notes=None):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def fit_all(held_wave, steps, charge, offset_10b, offset_8b, noise, temp, vref):
+def fit_all(held_wave, steps, charge, atten_log, weights_log, offset_10b, offset_8b, noise, temp, vref):
     """Every parameter from the outputs of the block simulations.
 
     offset_8b and noise may be None, for a run that never uses them; their
@@ -227,6 +261,9 @@ def fit_all(held_wave, steps, charge, offset_10b, offset_8b, noise, temp, vref):
     values["c_array_f"] = capacitance
     figures["unit_cap_ff"] = capacitance * (atten["atten_p"] + atten["atten_n"]) / 2 / UNITS * 1e15
     figures["c_array_side_diff_pct"] = float(np.ptp(each) / capacitance * 100)
+    values["held_feed"] = read_feed(Path(atten_log).read_text(errors="replace"), atten_log)
+    values["dac_weights"], figures["weight_error_unit"] = fit_weights(
+        read_weights(Path(weights_log).read_text(errors="replace"), weights_log))
 
     # comparator
     values["cmp_offset_cm_v"] = list(OFFSET_CM_V)
@@ -255,6 +292,8 @@ def main(argv=None):
     parser.add_argument("--held", required=True, help="model_held_wave.txt of the sampler circuit")
     parser.add_argument("--steps", required=True, help="model_atten_steps.txt")
     parser.add_argument("--charge", required=True, help="model_atten_charge.txt")
+    parser.add_argument("--atten-log", required=True, help="log of the array deck, with its feed ratio")
+    parser.add_argument("--weights", required=True, help="log of the array bench, with each bit's capacitance")
     parser.add_argument("--offset-10b", required=True, help="log of the offset bench, 10-bit pair")
     parser.add_argument("--offset-8b", help="log of the offset bench, 8-bit pair")
     parser.add_argument("--noise", help="output of scripts/noise_post.py")
@@ -263,8 +302,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="parameter file to write")
     args = parser.parse_args(argv)
     try:
-        values, notes, figures = fit_all(args.held, args.steps, args.charge, args.offset_10b, args.offset_8b,
-                                         args.noise, args.temp, args.vref)
+        values, notes, figures = fit_all(args.held, args.steps, args.charge, args.atten_log, args.weights,
+                                         args.offset_10b, args.offset_8b, args.noise, args.temp, args.vref)
         write_params(args.out, values, notes)
     except (FitError, RecordError, OSError) as err:
         print(f"model_fit: error: {err}", file=sys.stderr)

@@ -139,6 +139,19 @@ def test_static_error_reads_a_known_step(tmp_path, capsys):
     assert 2.0 < got["error_lsb"] < 4.0
 
 
+def test_static_full_scale_of_a_known_gain(tmp_path, capsys):
+    # A converter 3% above ideal gain spans 2.4 V / 1.03 of input
+    def steep(vin, bits):
+        return ideal_code(vin * 1.03, bits)
+
+    path = write_record(tmp_path / "adc.txt", synthetic_record(static_plan()))
+    assert adc_post.main(["static", "--record", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["full_scale_v"] == pytest.approx(2.4, abs=0.01)
+    path = write_record(tmp_path / "steep.txt", synthetic_record(static_plan(), converter=steep))
+    assert adc_post.main(["static", "--record", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["full_scale_v"] == pytest.approx(2.4 / 1.03, abs=0.01)
+
+
 def test_static_end_codes_at_the_rails_are_counted(tmp_path, capsys):
     def saturated(vin, bits):
         return 0 if vin < -1.0 else ideal_code(vin, bits)

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,3 +83,60 @@ def test_bench_fails_outside_signoff(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_held_estimate_of_known_codes():
+    print("code 600 with +0.5 LSB of residue, code 601 with -0.25 LSB, at a 2.285 mV LSB")
+    lsb = 2.285e-3
+    # bit 0 clear gives 600, so the threshold is 601
+    assert agreement_bench.held_estimate(600, 0.5 * lsb, lsb) == pytest.approx(601.5)
+    assert agreement_bench.held_estimate(601, -0.25 * lsb, lsb) == pytest.approx(600.75)
+    assert agreement_bench.held_estimate(601, 0.25 * lsb, lsb) == pytest.approx(601.25)
+    with pytest.raises(agreement_bench.AgreementError):
+        agreement_bench.held_estimate(601, float("nan"), lsb)
+
+
+def test_largest_estimate_difference_in_both_orders():
+    print("estimates 0.2 LSB apart at one level and 0.45 at another, both ways round")
+    base = [float(code) for code in CODES]
+    other = list(base)
+    other[2] += 0.2
+    other[5] -= 0.45
+    assert agreement_bench.largest_estimate_difference(base, other) == pytest.approx(0.45)
+    assert agreement_bench.largest_estimate_difference(other, base) == pytest.approx(0.45)
+    with pytest.raises(agreement_bench.AgreementError, match="8 estimates"):
+        agreement_bench.largest_estimate_difference(base[:-1], other)
+
+
+def step_record(delays, period=1e-6, fall=475e-9):
+    """SAMPLE falling every period, and the input stepping each delay after a fall."""
+    time = np.arange(0.0, period * (len(delays) + 1), 1e-9)
+    sample = np.where((time % period) < fall, 1.8, 0.0)
+    vin = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        vin[time >= index * period + fall + delay] = 0.3 * (index + 1)
+    return {"time": time, "vin": vin, "sample": sample, "vddd": np.full_like(time, 1.8)}
+
+
+def test_level_step_delay_is_read_from_the_record():
+    print("steps 300 ns after each fall of SAMPLE")
+    assert agreement_bench.level_step_delay(step_record([300e-9] * 4)) == pytest.approx(300e-9, abs=1.5e-9)
+
+
+def test_level_steps_at_different_points_fail():
+    print("steps 300 ns and 350 ns after SAMPLE falls")
+    with pytest.raises(agreement_bench.AgreementError, match="not at one point"):
+        agreement_bench.level_step_delay(step_record([300e-9, 350e-9, 300e-9]))
+    print("a record with no step")
+    with pytest.raises(agreement_bench.AgreementError, match="no step"):
+        agreement_bench.level_step_delay(step_record([]))
+
+
+def test_missing_model_residues_fail(tmp_path):
+    print("no residues file, then one with a short count")
+    with pytest.raises(agreement_bench.AgreementError, match="missing"):
+        agreement_bench.read_model_residues(tmp_path / "none.txt")
+    path = tmp_path / "residues.txt"
+    path.write_text("index residue_v\n0 1e-4\n")
+    with pytest.raises(agreement_bench.AgreementError, match="expected 8"):
+        agreement_bench.read_model_residues(path)

@@ -231,8 +231,46 @@ def read_params(path):
     return values
 
 
+# Array bench log: bit 8 is 1.5 units heavy and bit 3 half a unit light
+# against a 5.45 fF unit fitted over all nine bits
+WEIGHT_LOG = "".join(f"c_bit{k}_ff = {5.45 * (2 ** k + {8: 1.5, 3: -0.5}.get(k, 0.0)):.6f}\n" for k in range(9))
+WEIGHT_LOG += "c_dummy_ff = 5.46\n"
+ATTEN_LOG = "clock_failures = 0\npin_step_v = 0.999\nfeed_ratio = 5.5e-4\n"
+
+
+def test_weights_from_known_capacitances():
+    print("bit 8 1.5 units heavy, bit 3 half a unit light, a 5.45 fF unit")
+    capacitance = model_fit.read_weights(WEIGHT_LOG)
+    weights, error = model_fit.fit_weights(capacitance)
+    # The fit spreads bit 8's excess over the unit: u = 5.45 fF (1 + 1.5 * 256 / 87381 - 0.5 * 8 / 87381)
+    unit = 1 + (1.5 * 256 - 0.5 * 8) / sum(4.0 ** k for k in range(9))
+    assert weights[8] == pytest.approx(257.5 / unit, rel=1e-6)
+    assert weights[3] == pytest.approx(7.5 / unit, rel=1e-6)
+    assert weights[9] == pytest.approx(5.46 / 5.45 / unit, rel=1e-6)
+    assert 1.9 < error < 2.1
+
+
+def test_weights_need_ten_positive_capacitances():
+    print("a log without the dummy unit, then one with a negative bit")
+    with pytest.raises(model_fit.FitError, match="c_dummy_ff"):
+        model_fit.read_weights(WEIGHT_LOG.replace("c_dummy_ff", "c_other_ff"))
+    with pytest.raises(model_fit.FitError, match="positive"):
+        model_fit.fit_weights([-1e-15] + [1e-15] * 9)
+
+
+def test_feed_ratio_is_read_and_bounded():
+    print("feed ratio 5.5e-4, then a negative one and none")
+    assert model_fit.read_feed(ATTEN_LOG) == pytest.approx(5.5e-4)
+    with pytest.raises(model_fit.FitError, match="outside"):
+        model_fit.read_feed(ATTEN_LOG.replace("5.5e-4", "-5.5e-4"))
+    with pytest.raises(model_fit.FitError, match="prints no feed_ratio"):
+        model_fit.read_feed("clock_failures = 0\n")
+
+
 def write_inputs(folder, offset_log=OFFSET_LOG):
     write_held_wave(folder / "wave.txt")
+    (folder / "atten.log").write_text(ATTEN_LOG)
+    (folder / "weights.log").write_text(WEIGHT_LOG)
     write_table(folder / "steps.txt", model_fit.STEP_COLUMNS, steps_table())
     write_table(folder / "charge.txt", model_fit.CHARGE_COLUMNS, np.array([[0, 50e-15, 17.5e-3], [1, 50e-15, 17.5e-3]]))
     (folder / "offset.log").write_text(offset_log)
@@ -241,7 +279,8 @@ def write_inputs(folder, offset_log=OFFSET_LOG):
 
 def run_cli(folder, *extra):
     command = [sys.executable, str(SCRIPT), "--held", str(folder / "wave.txt"), "--steps", str(folder / "steps.txt"),
-               "--charge", str(folder / "charge.txt"), "--offset-10b", str(folder / "offset.log"),
+               "--charge", str(folder / "charge.txt"), "--atten-log", str(folder / "atten.log"),
+               "--weights", str(folder / "weights.log"), "--offset-10b", str(folder / "offset.log"),
                "--temp", "27", "--vref", "1.2", "--out", str(folder / "model.params"), *extra]
     return subprocess.run(command, capture_output=True, text=True)
 
@@ -260,6 +299,8 @@ def test_cli_writes_every_parameter(tmp_path):
     assert values["cmp_noise_10b_v"] == pytest.approx([168.3e-6])
     assert values["held_h1"] == pytest.approx([HELD["held_h1"]], abs=2e-6)
     assert values["temp_c"] == [27] and values["vref_v"] == [1.2]
+    assert values["held_feed"] == pytest.approx([5.5e-4])
+    assert len(values["dac_weights"]) == 10 and values["dac_weights"][8] > 256
 
 
 def test_cli_marks_what_it_did_not_characterise(tmp_path):

@@ -92,6 +92,77 @@ def test_mismatch_flag(tmp_path):
     assert list(read_codes(out)[1]) == CODES_10B
 
 
+def reference_conversion(level, weights, step=0.975 * 1.2 / 512, shift=0.0, shift_from=None):
+    """Monotonic 10-bit conversion of a held difference: code and last residue.
+
+    weights lists bits 0 to 8 and the dummy unit; they are scaled to 512
+    units in all. shift is added to the difference from decision shift_from
+    (1 to 10) on.
+    """
+    scaled = [w * 512 / sum(weights) for w in weights]
+    difference = level
+    code = 0
+    for decision, bit in enumerate(range(8, -2, -1), start=1):
+        if shift_from is not None and decision == shift_from:
+            difference += shift
+        high = difference > 0
+        code = 2 * code + int(high)
+        if bit >= 0:
+            difference += -step * scaled[bit] if high else step * scaled[bit]
+    return code, difference
+
+
+def read_residues(path):
+    return np.loadtxt(path, skiprows=1, ndmin=2)[:, 1]
+
+
+def test_reference_conversion_is_the_ideal_transfer():
+    print("the tests' own reference conversion against the ideal codes")
+    ideal = [1, 2, 4, 8, 16, 32, 64, 128, 256, 1]
+    assert [reference_conversion(level, ideal)[0] for level in LEVELS[:6]] == CODES_10B[:6]
+
+
+def test_array_weights_and_residues(tmp_path):
+    # An MSB of 258 units and a bit 4 of 15 change the steps of those bits and,
+    # through the scaling to 512 units, of every other bit
+    weights = [1, 2, 4, 8, 15, 32, 64, 128, 258, 1]
+    params = edited_params(tmp_path, {"dac_weights": "dac_weights = " + " ".join(str(w) for w in weights)})
+    levels = [0.9, -0.9, 0.3, -0.05, 0.0012]
+    expected = [reference_conversion(level, weights) for level in levels]
+    print(f"weights {weights}: expected codes {[code for code, _ in expected]}")
+    residues = tmp_path / "residues.txt"
+    result, out = run(tmp_path, "--mode", "10b", "--noise", "off", "--mismatch", "off",
+                      "--levels", " ".join(str(level) for level in levels), "--residues", str(residues),
+                      params=params)
+    assert result.returncode == 0, result.stderr
+    assert list(read_codes(out)[1]) == [code for code, _ in expected]
+    assert list(read_codes(out)[1]) != [reference_conversion(level, [1, 2, 4, 8, 16, 32, 64, 128, 256, 1])[0]
+                                        for level in levels]
+    assert read_residues(residues) == pytest.approx([residue for _, residue in expected], abs=1e-9)
+
+
+def test_feedthrough_of_a_level_step_in_hold(tmp_path):
+    # The next level comes 300 ns after SAMPLE falls, between the sixth
+    # decision (275 ns) and the seventh (325 ns). With a feed of 0.01 each
+    # held plate follows its pin by a hundredth, so a step of the difference
+    # by D adds 0.01 D from the seventh decision on.
+    params = edited_params(tmp_path, {"held_feed": "held_feed = 0.01"})
+    levels = [0.3, -0.9, 0.9001, 0.5]
+    expected = [reference_conversion(level, [1, 2, 4, 8, 16, 32, 64, 128, 256, 1],
+                                     shift=0.01 * (after - level), shift_from=7)[0]
+                for level, after in zip(levels, levels[1:] + levels[-1:])]
+    still = [reference_conversion(level, [1, 2, 4, 8, 16, 32, 64, 128, 256, 1])[0] for level in levels]
+    print(f"levels {levels} stepped 300 ns into each hold: expected {expected}, without feed {still}")
+    assert expected != still
+    result, out = run(tmp_path, "--mode", "10b", "--noise", "off", "--mismatch", "off",
+                      "--levels", " ".join(str(level) for level in levels), "--level-step-ns", "300",
+                      params=params)
+    assert result.returncode == 0, result.stderr
+    inputs, codes = read_codes(out)
+    assert inputs == pytest.approx(levels, abs=1e-9)
+    assert list(codes) == expected
+
+
 def test_comparator_offset_of_each_pair(tmp_path):
     # A decision is (TOPP - TOPN) + offset > 0, so +5 mV lowers every threshold
     # by 5 mV: 512 + floor(0.905 V / 2.2852 mV) = 908 and 512 + floor(-0.895 V /
@@ -183,6 +254,8 @@ def test_sine_sndr(tmp_path, mode, noise, expected, changes):
         (None, "atten_x = 0.97", "unknown parameter 'atten_x'"),
         ("held_h1", "held_h1 = 1.0.2", "not a number for held_h1"),
         ("cmp_offset_8b_v", "cmp_offset_8b_v = 0 0 0", "needs 4 values"),
+        ("dac_weights", "dac_weights = 1 2 4 8 16 32 64 128 256", "needs 10 values"),
+        ("dac_weights", "dac_weights = 1 2 4 8 16 32 64 128 256 0", "must be positive"),
         ("vref_v", "vref_v 1.2", "expected 'name = value'"),
         ("seed", "seed = 1.5", "seed must be an integer"),
     ],
@@ -201,6 +274,17 @@ def test_missing_parameter_file_fails(tmp_path):
     result, _ = run(tmp_path, "--mode", "10b", "--levels", "0.1", params=tmp_path / "none.params")
     assert result.returncode != 0
     assert "missing" in result.stderr
+
+
+def test_bad_residues_file_is_refused(tmp_path):
+    print("residues file with 1 of 2 residues, then one that is not a number")
+    path = tmp_path / "residues.txt"
+    path.write_text("index residue_v\n0 1e-4\n")
+    with pytest.raises(run_model.ModelError, match="1 residues, expected 2"):
+        run_model.read_residues(path, 2)
+    path.write_text("index residue_v\n0 1e-4\n1 nan\n")
+    with pytest.raises(run_model.ModelError, match="not finite"):
+        run_model.read_residues(path, 2)
 
 
 def test_short_codes_file_is_refused(tmp_path):
