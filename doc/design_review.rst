@@ -270,3 +270,24 @@ release. The second round reviewed the priming conversion that was built.
      - low
      - Its windows start at 1550 ns, after the priming conversion.
      - The power bench as it stands.
+
+Review of the model and flow, and of the plan's step 4
+-------------------------------------------------------
+
+The landed model, flow and datasheet were reviewed after they landed: the
+sign-off run again on a clean clone, the netlists, model and RTL read, the
+model's spectra refitted, and further whole-ADC cases run outside the project.
+R27 to R30 are its findings. The plan's step 4 (the arrays and drivers drawn,
+the comparator's margin) was then reviewed before it was built by one reviewer
+with the specification, the plan, the locks and the measured figures; R31 to
+R33 are its findings for this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status

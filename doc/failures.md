@@ -131,3 +131,9 @@ Energy of the routed conversion control per conversion at tt (scripts/logic_powe
 ## Planted switch fault
 A boost capacitor of 5 x 5 um still gave 65 dB of held-sample SFDR at tt on the schematic, too little to fail the model's SNDR surely. At 4 x 4 um the held-sample SFDR falls to 22.9 dB at tt and 11.5 dB at slow_cold (sampler bench on the extracted core, design runs), and in the CI run of commit 67b3e92 the model's 10-bit SNDR reads 22.7, 11.5 and 43.5 dB at tt, slow_cold and fast_hot.
 
+
+## Driver layout
+Design runs of the driver bench with `signoff sim` under signoff/scira_driver.toml, outside CI.
+- The generated devices were moved by their own bounding boxes, so both landed 0.545 um right and 1.82 um high, and Magic's DRC found 13 errors. Fix: each device is placed at the centre of its gate, measured inside the device cell.
+- The PMOS brings its own n-well 0.5 um below its diffusion, 0.24 um from the NMOS diffusion, where 0.34 um is needed. Fix: the PMOS diffusion starts 0.84 um above the NMOS.
+- The extracted driver instanced with m = 8 behaved as one driver: 58.65 LSB at tt against 1.8e-7 LSB on the schematic. Cause: ngspice drops an instance's m at the device calls inside it when no line of the deck carries an m of its own. xschem writes m=1 on every device and the schematic array carries m on its bits, so the schematic runs hid it, but the extracted leaf and array carry none. An operating-point test with the extracted leaf (m = 8 against m = 1) gave the same current. Fix: each weight is written as unit drivers in parallel, in the top level and in every bench. The same static run at tt then took 219 s of wall time against 163 s with m = 8 and the schematic array, side by side on the same busy machine, with the same codes.
