@@ -11,13 +11,14 @@ LEAVES := scira_bootstrap scira_comparator scira_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CORE_SCHEMATIC := $(BUILD)/xschem/scira_core.spice
 LAYOUT := $(BUILD)/layout/scira_core.gds
+CDAC_LAYOUT := $(BUILD)/layout/scira_cdac.gds
 COSIM := $(BUILD)/rtl/scira_ctrl.vvp
 
-.PHONY: all views core-views layout pictures convert check test-scripts test-rtl signoff crossings offset-sigma clean
+.PHONY: all views core-views cdac-views layout pictures convert check test-scripts test-rtl signoff crossings offset-sigma clean
 
 all: views convert
 
-views: $(NETLISTS) $(CORE_SCHEMATIC) $(LAYOUT) $(COSIM)
+views: $(NETLISTS) $(CORE_SCHEMATIC) $(LAYOUT) $(CDAC_LAYOUT) $(COSIM)
 
 # What the drawn core's own configuration reads
 core-views: $(NETLISTS) $(CORE_SCHEMATIC) $(LAYOUT)
@@ -44,9 +45,22 @@ $(LAYOUT): layout/scira_core.tcl layout/scira_bootstrap.tcl layout/scira_compara
 	  > scira_core.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of scira_core is empty, see $(@D)/scira_core.log"; exit 1; }
 
-# Picture of the drawn core for the README, committed
-pictures: $(LAYOUT)
+# What the DAC array's own configuration reads
+cdac-views: $(CDAC_LAYOUT)
+
+# Draw one DAC array in Magic from its Tcl script (the N side places the same
+# cell mirrored)
+$(CDAC_LAYOUT): layout/scira_cdac.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/scira_cdac.tcl) \
+	  > scira_cdac.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout of scira_cdac is empty, see $(@D)/scira_cdac.log"; exit 1; }
+
+# Pictures of the drawn core and array, committed
+pictures: $(LAYOUT) $(CDAC_LAYOUT)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/scira_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py $(CDAC_LAYOUT) doc/scira_cdac_layout.png
 
 # OpenROAD flow of the conversion control
 # The stock flow places and routes the logic on sky130hd. Its routed netlist

@@ -15,18 +15,4 @@ xc0 TOP B0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
 * dummy unit, bottom plate held at VREF
 xcd TOP VREF sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
 
-* estimated wire loads
-* Top plate: met4 tree over a 24 x 22 unit array (about 450 um at 0.045 fF/um)
-* plus the met4 fringe to neighbouring bottom-plate straps.
-cwt TOP VSS 25f
-* Bottom plates: met3 plate to substrate about 0.15 fF per unit, plus a 2 fF strap per bit.
-cw8 B8 VSS 40.4f
-cw7 B7 VSS 21.2f
-cw6 B6 VSS 11.6f
-cw5 B5 VSS 6.8f
-cw4 B4 VSS 4.4f
-cw3 B3 VSS 3.2f
-cw2 B2 VSS 2.6f
-cw1 B1 VSS 2.3f
-cw0 B0 VSS 2.15f
 .ends scira_cdac
