@@ -1,10 +1,7 @@
 # SCIRA DAC array
 
-# Coordinates are in microns on the 5 nm internal grid. A unit is placed by
-# the centre of its MIM plate; (0, 0) is the centre of the lower-left active
-# unit. The 512 active units sit in 32 rows of 16. Each bit's bottom plates
-# join on metal 2 under their own row and leave at the west edge, where the
-# drivers are; TOP is a metal 4 mesh over the units and leaves at the east.
+# Coordinates are in microns on the 5 nm internal grid, with (0, 0) at the
+# plate centre of the south-west active unit. The drivers face the west edge.
 snap internal
 
 cellname create scira_cdac
@@ -47,10 +44,11 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Unit capacitor
-# 1.5 x 1.5 um, the generator's own size limit passed down so that it does
-# not grow the plate to 2 um. Its cell origin lies 0.73 um east of the plate
-# centre, because the bottom plate's contact bay extends to the east.
+# Generate the unit capacitor
+# 1.5 x 1.5 um sets the array's parasitic ratio and track time; wmin and lmin
+# keep the generator from growing the plate to 2 um. The cell origin lies
+# 0.73 um east of the plate centre, because the bottom plate's contact bay
+# extends to the east.
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w 1.5 l 1.5 wmin 1.5 lmin 1.5
 set unitCell [instance list celldef unit]
@@ -58,8 +56,9 @@ select cell unit
 delete
 select clear
 
+# Grid of 16 columns and 32 rows, plus a ring of edge dummies
 # Pitch 4.5 x 3.04 um puts every plate 1.34 um from the next unit's bottom
-# plate (capm.11)
+# plate (capm.11).
 set pitchX 4.5
 set pitchY 3.04
 set columns 16
@@ -82,16 +81,19 @@ proc place_unit {i j} {
 }
 
 # Unit geometry about the plate centre
-# Bottom plate (metal 3) spans x -0.95 to 2.41 and y -0.95 to 0.95; the top
-# plate's metal 4 pad is 1.11 um square on the centre, the bottom plate's
-# metal 4 pad spans x 1.91 to 2.39. Via 2 drops from the contact bay.
+# The bottom plate (metal 3) spans x -0.95 to 2.41 and y -0.95 to 0.95. The
+# top plate's metal 4 pad is 1.11 um square on the centre, and the bottom
+# plate's own metal 4 pad spans x 1.91 to 2.39. Via 2 must clear the MIM
+# plate (capm.8), so it drops from the contact bay.
 set viaX 1.35
 
-# Bit of each active unit
-# Rows pair about the centre (rows 15 - d and 16 + d) and every pair is one
-# bit, interleaved outward. The two centre rows hold bits 4 to 0 and the
-# dummy; unit (i, j) and unit (15 - i, 31 - j) always share a bit, so each
-# bit's centroid is the array's centre. Bit 0 and the dummy sit beside it.
+# Assign a bit to each active unit
+# Rows 15 - d and 16 + d form a pair of one bit, with the bits interleaved
+# outward. The two centre rows hold bits 4 to 0 and the dummy. Unit (i, j)
+# and unit (15 - i, 31 - j) share a bit, except that bit 0's partner is the
+# dummy, so every bit's centroid is the array's centre and bit 0 and the
+# dummy sit beside it. Bit 4 takes one end of each centre row, so that it
+# has as many units beside the west and east dummies as a full row.
 set pairBits {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8}
 set centreRow {B4 B3 B4 B2 B4 B3 B4 B0 B1 B4 B3 B4 B2 B4 B4 B3}
 proc bit_of {i j} {
@@ -115,19 +117,20 @@ proc bit_of {i j} {
 # pitch under the plates.
 set centreTracks {B4 -0.72 B3 -0.36 B2 0 B1 0.36 B0 0.72 VREF 0.72}
 
-# Units
+# Place every unit
 for {set j -1} {$j <= $rows} {incr j} {
     for {set i -1} {$i <= $columns} {incr i} {
         place_unit $i $j
     }
 }
 
-# Bottom plates onto their tracks
-# A track runs from the eastmost unit of its net in the row to the west edge.
-# Each unit also lays a metal 1 tab of its own net under the gaps north and
-# west of it, so that the top-plate mesh couples to a bit there and not to
-# the substrate. Every active unit has exactly one tab, which keeps the added
-# weight the same per unit.
+# Drop the bottom plates onto their tracks
+# A metal 2 track runs from the eastmost unit of its net in the row to the
+# west edge, under the plates, which shield it from the mesh. Each unit also
+# lays a metal 1 tab of its own net under the gaps north and west of it, so
+# that the mesh over the gaps couples to a bit, by the same amount for every
+# unit, and not to the substrate. The east column's units also cover the gap
+# beside the east dummies.
 set trackEnds [dict create]
 for {set j 0} {$j < $rows} {incr j} {
     for {set i 0} {$i < $columns} {incr i} {
@@ -148,11 +151,14 @@ for {set j 0} {$j < $rows} {incr j} {
         vwire metal1 $cx $y [expr {$cy + 1.2}] 0.26
         rect metal1 [expr {$cx - 2.09}] [expr {$cy + 0.95}] [expr {$cx + 2.25}] [expr {$cy + 2.0}]
         rect metal1 [expr {$cx - 2.09}] [expr {$cy - 0.88}] [expr {$cx - 0.8}] [expr {$cy + 2.0}]
+        if {$i == $columns - 1} {
+            rect metal1 [expr {$cx + 2.41}] [expr {$cy - 0.88}] [expr {$cx + 3.55}] [expr {$cy + 2.0}]
+            rect metal1 [expr {$cx + 2.25}] [expr {$cy + 0.95}] [expr {$cx + 3.55}] [expr {$cy + 2.0}]
+        }
     }
 }
 
-# Buses at the west edge
-# Metal 1, east to west, widest for the largest bits
+# Lay the bit buses on metal 1 at the west edge, widest first
 set busWidth {B8 1.0 B7 0.8 B6 0.6 B5 0.5 B4 0.4 B3 0.4 B2 0.4 B1 0.4}
 set busGap 0.4
 set busX [dict create]
@@ -164,6 +170,7 @@ dict for {net width} $busWidth {
 }
 set portX [expr {$x - 0.6}]
 
+# Run each track onto its bus
 set busSpan [dict create]
 dict for {key value} $trackEnds {
     lassign [split $key ,] net j
@@ -179,11 +186,12 @@ dict for {key value} $trackEnds {
             dict set busSpan $net [list $ty $ty]
         }
     } else {
-        # Bit 0 and the dummy have one unit each and end in a port pad
+        # End the one-unit nets in a port pad
         hwire metal2 $ty $portX $xEast $width
         pin $net metal2 $portX [expr {$ty - 0.07}] [expr {$portX + 0.5}] [expr {$ty + 0.07}]
     }
 }
+# Draw the buses and label their ports
 dict for {net span} $busSpan {
     lassign $span y1 y2
     set width [dict get $busWidth $net]
@@ -192,7 +200,7 @@ dict for {net span} $busSpan {
     pin $net metal1 [expr {$bx - $width / 2.0}] [expr {$y1 - 0.16}] [expr {$bx + $width / 2.0}] [expr {$y1 + 0.5}]
 }
 
-# Top plate mesh
+# Draw the top-plate mesh
 # Metal 4 runs over every active column and along every gap between rows,
 # the outer gaps included, so that edge units see the same top-plate metal
 # as inner ones.
@@ -207,10 +215,11 @@ for {set j -1} {$j < $rows} {incr j} {
     hwire metal4 [expr {[unit_y $j] + 1.52}] $meshWest $meshEast 0.4
 }
 
-# Edge dummies
-# Each ring unit's top plate is joined to its own bottom plate on metal 4, and
-# the ring is strapped on metal 4 over the top-plate pads. The east column's
-# strap is cut where TOP leaves along the centre gap.
+# Tie the edge dummies to VSS
+# Each ring unit's top plate is joined to its own bottom plate on metal 4.
+# The west and east columns reach metal 4 straps outside the ring, not over
+# it, to keep VSS metal away from the outer mesh columns. The east strap is
+# cut where TOP leaves.
 set ringWest [unit_x -1]
 set ringEast [unit_x $columns]
 set ringSouth [unit_y -1]
@@ -225,12 +234,18 @@ for {set i 0} {$i < $columns} {incr i} {
         hwire metal4 [unit_y $j] [expr {[unit_x $i] + 0.4}] [expr {[unit_x $i] + 2.0}] 0.4
     }
 }
-vwire metal4 $ringWest [expr {$ringSouth - 0.555}] [expr {$ringNorth + 0.555}] 1.11
+set strapWest [expr {$ringWest - 1.8}]
+set strapEast [expr {$ringEast + 3.0}]
 set exitY [expr {[unit_y 15] + 1.52}]
-vwire metal4 $ringEast [expr {$ringSouth - 0.555}] [expr {$exitY - 0.7}] 1.11
-vwire metal4 $ringEast [expr {$exitY + 0.7}] [expr {$ringNorth + 0.555}] 1.11
+for {set j -1} {$j <= $rows} {incr j} {
+    hwire metal4 [unit_y $j] $strapWest $ringWest 0.4
+    hwire metal4 [unit_y $j] [expr {$ringEast + 2.0}] $strapEast 0.4
+}
+vwire metal4 $strapWest [expr {$ringSouth - 0.2}] [expr {$ringNorth + 0.2}] 0.6
+vwire metal4 $strapEast [expr {$ringSouth - 0.2}] [expr {$exitY - 0.7}] 0.6
+vwire metal4 $strapEast [expr {$exitY + 0.7}] [expr {$ringNorth + 0.2}] 0.6
 
-# Substrate tap ring, strapped on metal 1
+# Draw the substrate tap ring and strap it on metal 1
 set tapWest [expr {$portX - 1.0}]
 set tapEast [expr {$ringEast + 2.41 + 1.0}]
 set tapSouth [expr {$ringSouth - 0.95 - 1.5}]
@@ -246,9 +261,9 @@ foreach x [list $tapWest $tapEast] {
     vwire metal1 $x [expr {$tapSouth - 0.145}] [expr {$tapNorth + 0.145}] 0.29
 }
 
-# Ring dummies down to the tap ring
-# The south and north rows carry no tracks, so each of their units drops
-# through via 2 and a metal 2 stub onto the metal 1 ring.
+# Drop the south and north dummies onto the tap ring
+# These rows carry no tracks, so each unit drops through via 2 and a metal 2
+# stub onto the ring's metal 1.
 for {set i -1} {$i <= $columns} {incr i} {
     set x [expr {[unit_x $i] + $viaX}]
     foreach {j tapY} [list -1 $tapSouth $rows $tapNorth] {
@@ -259,7 +274,7 @@ for {set i -1} {$i <= $columns} {incr i} {
     }
 }
 
-# Ports
+# Label VSS on the ring and lead TOP out to the east edge
 pin VSS metal1 [expr {$tapWest - 0.145}] [expr {$tapSouth - 0.145}] [expr {$tapWest + 0.145}] [expr {$tapSouth + 2.0}]
 hwire metal4 $exitY $meshEast [expr {$tapEast + 0.5}] 0.4
 pin TOP metal4 [expr {$tapEast - 0.5}] [expr {$exitY - 0.2}] [expr {$tapEast + 0.5}] [expr {$exitY + 0.2}]
