@@ -15,4 +15,7 @@ xc0 TOP B0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
 * dummy unit, bottom plate held at VREF
 xcd TOP VREF sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
 
+* The layout's ring of edge dummies has both plates on VSS. LVS drops such
+* shorted devices, so the ring is not listed here.
+
 .ends scira_cdac
