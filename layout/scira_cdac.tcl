@@ -203,11 +203,12 @@ dict for {net span} $busSpan {
 # Draw the top-plate mesh
 # Metal 4 runs over every active column and along every gap between rows,
 # the outer gaps included, so that edge units see the same top-plate metal
-# as inner ones.
+# as inner ones. The column straps are 0.5 um, narrower than the pads, to
+# add less weight over the bottom plates.
 set meshSouth [expr {[unit_y 0] - 1.72}]
 set meshNorth [expr {[unit_y [expr {$rows - 1}]] + 1.72}]
 for {set i 0} {$i < $columns} {incr i} {
-    vwire metal4 [unit_x $i] $meshSouth $meshNorth 1.11
+    vwire metal4 [unit_x $i] $meshSouth $meshNorth 0.5
 }
 set meshWest [expr {[unit_x -1] + 2.41}]
 set meshEast [expr {[unit_x $columns] - 0.95}]
