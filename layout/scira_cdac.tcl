@@ -89,12 +89,14 @@ set viaX 1.35
 
 # Assign a bit to each active unit
 # Rows 15 - d and 16 + d form a pair of one bit, with the bits interleaved
-# outward. The two centre rows hold bits 4 to 0 and the dummy. Unit (i, j)
-# and unit (15 - i, 31 - j) share a bit, except that bit 0's partner is the
-# dummy, so every bit's centroid is the array's centre and bit 0 and the
-# dummy sit beside it. Bit 4 takes one end of each centre row, so that it
-# has as many units beside the west and east dummies as a full row.
-set pairBits {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8}
+# outward. Bit 8's rows lie side by side in twos, which halves the MSB
+# plate's coupling to the other bottom plates, a load on its driver. The two
+# centre rows hold bits 4 to 0 and the dummy. Unit (i, j) and unit
+# (15 - i, 31 - j) share a bit, except that bit 0's partner is the dummy, so
+# every bit's centroid is the array's centre and bit 0 and the dummy sit
+# beside it. Bit 4 takes one end of each centre row, so that it has as many
+# units beside the west and east dummies as a full row.
+set pairBits {7 8 8 6 8 8 7 5 7 8 8 6 8 8 7}
 set centreRow {B4 B3 B4 B2 B4 B3 B4 B0 B1 B4 B3 B4 B2 B4 B4 B3}
 proc bit_of {i j} {
     global pairBits centreRow columns
