@@ -33,7 +33,7 @@ NAMES = ["temp_c", "vref_v", "c_array_f", "atten_p", "atten_n", "held_cm_v"] + H
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Capacitance of each bit to the top plate, bits 0 to 8, then the dummy unit,
 # as the array bench prints them
-WEIGHT_FIGURES = [f"c_bit{k}_ff" for k in range(9)] + ["c_dummy_ff"]
+WEIGHT_FIGURES = [f"c{k}_ff" for k in range(9)] + ["dummy_ff"]
 # A feed ratio outside this range is a broken measurement, not a switch
 FEED_RANGE = (0.0, 0.01)
 

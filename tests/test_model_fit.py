@@ -233,8 +233,8 @@ def read_params(path):
 
 # Array bench log: bit 8 is 1.5 units heavy and bit 3 half a unit light
 # against a 5.45 fF unit fitted over all nine bits
-WEIGHT_LOG = "".join(f"c_bit{k}_ff = {5.45 * (2 ** k + {8: 1.5, 3: -0.5}.get(k, 0.0)):.6f}\n" for k in range(9))
-WEIGHT_LOG += "c_dummy_ff = 5.46\n"
+WEIGHT_LOG = "".join(f"c{k}_ff = {5.45 * (2 ** k + {8: 1.5, 3: -0.5}.get(k, 0.0)):.6f}\n" for k in range(9))
+WEIGHT_LOG += "dummy_ff = 5.46\n"
 ATTEN_LOG = "clock_failures = 0\npin_step_v = 0.999\nfeed_ratio = 5.5e-4\n"
 
 
@@ -252,8 +252,8 @@ def test_weights_from_known_capacitances():
 
 def test_weights_need_ten_positive_capacitances():
     print("a log without the dummy unit, then one with a negative bit")
-    with pytest.raises(model_fit.FitError, match="c_dummy_ff"):
-        model_fit.read_weights(WEIGHT_LOG.replace("c_dummy_ff", "c_other_ff"))
+    with pytest.raises(model_fit.FitError, match="dummy_ff"):
+        model_fit.read_weights(WEIGHT_LOG.replace("dummy_ff", "other_ff"))
     with pytest.raises(model_fit.FitError, match="positive"):
         model_fit.fit_weights([-1e-15] + [1e-15] * 9)
 
