@@ -291,3 +291,63 @@ R33 are its findings for this step.
      - Severity
      - Fix
      - Test or run, and status
+   * - R27
+     - The comparator took 5.92 ns of its 6 ns at slow_cold and 0.6 V
+       common mode on the extracted core, and 6.08 ns at 0.2 mV overdrive.
+       Any top-level wire or later layout change takes it over the limit.
+     - high
+     - The comparator is redesigned and redrawn for at most 4.2 ns at
+       every corner and common mode, within 0.8 and 0.4 pJ per decision,
+       with no more input capacitance than before.
+     - comparator_delay_margin (4.2 ns) and comparator_cin_10b and
+       comparator_cin_8b in the core's configuration, at every corner.
+   * - R28
+     - model_agreement was met at its 1 LSB limit at every corner, one level
+       one code apart, and whole codes could not show how close the model
+       was. The model lacked the input's feedthrough into the held sample
+       while the benches move the pins during the hold.
+     - medium
+     - The model carries the feedthrough (held_feed, measured with a 1 V
+       pin step during the hold in the array deck at the corner) and steps
+       its pins where the static bench does. The agreement bench compares
+       the two estimates of the held input, each the code plus the
+       top-plate residue after the last decision.
+     - Covered: model_agreement_estimate, at most 0.5 LSB at every corner.
+   * - R29
+     - The model's unit mismatch of 0.285% had no source.
+     - low
+     - The model's user guide derives it from the kit's MIM model card.
+     - The model's user guide, parameter file section.
+   * - R30
+     - CI took 28.5 minutes and 191 CPU-minutes on a clean clone, at its
+       30-minute aim, before this step added configurations.
+     - medium
+     - Every addition is costed from a design run before it lands, and the
+       leaf configurations start with the core's, before the flow ends.
+     - The CI run named in the README, with its wall and CPU time.
+   * - R31
+     - An array drawn up to a 3% top-plate parasitic of its own, on top of
+       the core's load, would take the full scale below the +95% static
+       level at fast_hot.
+     - high
+     - The array's own top-plate parasitic is held at 1%, and the full
+       scale at 2.315 V or more: the static level, three offset-sigma
+       budgets and one LSB each way.
+     - Covered: cdac_top_parasitic on the extracted array at every corner,
+       and static_full_scale on the whole ADC at every corner.
+   * - R32
+     - Per-bit weight errors add up between codes: nine bits each within
+       0.25 unit can sum to 2.25 LSB, and a model that takes only the
+       attenuation would miss them.
+     - medium
+     - The sum of the nine bits' weight-error magnitudes is held at 0.3
+       unit, and the model takes each bit's extracted weight, measured by
+       the model bench itself.
+     - Covered: cdac_weight_error at every corner. The model and agreement
+       benches print the weights that they use.
+   * - R33
+     - A unit moved between two large bits hides inside LVS's 1% size
+       tolerance, so an array fault planted there would pass.
+     - low
+     - The planted array fault wires one unit of bit 3 to bit 2.
+     - Covered: the planted fault of the array's configuration fails LVS.

@@ -137,3 +137,13 @@ Design runs of the driver bench with `signoff sim` under signoff/scira_driver.to
 - The generated devices were moved by their own bounding boxes, so both landed 0.545 um right and 1.82 um high, and Magic's DRC found 13 errors. Fix: each device is placed at the centre of its gate, measured inside the device cell.
 - The PMOS brings its own n-well 0.5 um below its diffusion, 0.24 um from the NMOS diffusion, where 0.34 um is needed. Fix: the PMOS diffusion starts 0.84 um above the NMOS.
 - The extracted driver instanced with m = 8 behaved as one driver: 58.65 LSB at tt against 1.8e-7 LSB on the schematic. Cause: ngspice drops an instance's m at the device calls inside it when no line of the deck carries an m of its own. xschem writes m=1 on every device and the schematic array carries m on its bits, so the schematic runs hid it, but the extracted leaf and array carry none. An operating-point test with the extracted leaf (m = 8 against m = 1) gave the same current. Fix: each weight is written as unit drivers in parallel, in the top level and in every bench. The same static run at tt then took 219 s of wall time against 163 s with m = 8 and the schematic array, side by side on the same busy machine, with the same codes.
+
+## Array layout
+Design runs with `signoff extract signoff/scira_cdac.toml` and the array bench under that configuration, at tt unless stated, outside CI.
+- The first cut's top plate had 60.6 fF to VSS, 1.88% of the array, over the 1% budget. Cause: the metal 4 mesh ran over the bare 1.14 um gaps between plates that the MIM spacing rule leaves, and coupled to the substrate. Fix: a metal 1 tab of each unit's own bit under its north and west gaps (and beside the east dummies for the east column), which took TOP to VSS down to 36.0, 23.9 and finally 21.7 fF (0.66%). The tabs put about 0.97 fF between TOP and each unit's own bit, so the array's capacitance to TOP is 3.30 pF at tt against 2.79 pF of MIM alone, with the bit ratios unchanged.
+- A mesh strap across the centre gap only gave bit 4 an error of 0.37 unit and a sum of 0.77 unit, because only the two centre rows took its fringe. Fix: a strap in every gap, the outer ones included.
+- Column straps that stopped at the edge rows raised the sum from 0.13 to 1.29 unit (the end-row units lost 12.7 aF each), and dropping the outer-gap straps raised it to 0.84. Fix: the edge rows see the same mesh as the interior.
+- VSS metal 4 over the dummy columns ran beside the outer mesh columns. Moving it outside the ring saved 1.1 fF.
+- Tabs pulled back 0.25 um from the next row's plate cut the MSB's coupling to the other bottom plates from 312 to 261 fF but raised TOP to VSS to 29.0 fF. Dropped. North tabs on metal 2 made the bottom-plate load and the driver settling slightly worse (0.210 against 0.198 LSB at slow_cold). Dropped.
+- With the MSB's rows interleaved one at a time, the driver bench on the extracted array read 0.355 LSB at slow_cold, over the 0.25 LSB row. Fix: the MSB's rows lie side by side in twos, 0.198 LSB.
+- A Tcl procedure named `port` hid Magic's own command. ngspice has no `sum()`, so the bench takes nine times the mean. A deck that never uses `{vdd}` needs a `reason` on its rows.
