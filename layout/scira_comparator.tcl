@@ -196,10 +196,13 @@ proc pairrow {y pieces nf l first dptrunk dntrunk} {
     pair $d1 $d2 pfet_01v8 3 $l $nf -4.25 $y
 
     if {$nf == 2} {
-        # Unflipped two-finger pieces carry their top pad on the right finger
+        # Unflipped two-finger pieces carry their top pad on the right
+        # finger. The kit keeps the finger pitch at 0.48 for any length, so
+        # only the bars' ends over the fingers follow the length.
+        set edge [expr {0.24 + $l / 2.0}]
         foreach x {-4.25 -2.55 -0.85} {
-            polybars $x $y 1.5 -0.325 0.405 0.1 1.985
-            polybars [expr {-$x}] $y 1.5 -0.405 0.325 0.1 1.985
+            polybars $x $y 1.5 -$edge 0.405 0.1 1.985
+            polybars [expr {-$x}] $y 1.5 -0.405 $edge 0.1 1.985
         }
         set tailstrips [list [expr {$xa - 0.48}] [expr {$xa + 0.48}] [expr {$xb - 0.48}] [expr {$xb + 0.48}]]
         set topA [expr {$xa + 0.24}]
@@ -510,57 +513,53 @@ proc comparator::draw {} {
     # ---------------------------------------------------------------------------
     # Latch NMOS, resets and isolation switches, mirrored about the axis
 
-    pair XMLNP XMLNN nfet_01v8_lvt 2 0.18 2 -1.6 $yLN
+    pair XMLNP XMLNN nfet_01v8_lvt 1 0.18 2 -1.6 $yLN
     pair XMRAP XMRAN nfet_01v8 0.5 0.15 1 -3.0 $yLN {botc 0}
-    pair XMRXP XMRXN nfet_01v8 0.5 0.15 1 -4.2 $yLN {botc 0}
     pair XMZ10P XMZ10N nfet_01v8_lvt 2 0.18 1 -5.6 $yLN {botc 0}
     pair XMZ8P XMZ8N nfet_01v8 0.5 0.15 1 -7.0 $yLN {botc 0}
-    polybars -1.6 $yLN 1.0 -0.33 0.405 0.11 1.44
-    polybars 1.6 $yLN 1.0 -0.405 0.33 0.11 1.44
-    padfill -1.84 [expr {$yLN - 1.275}] -1
-    padfill 1.36 [expr {$yLN + 1.275}] 1
+    polybars -1.6 $yLN 0.5 -0.33 0.405 0.11 0.94
+    polybars 1.6 $yLN 0.5 -0.405 0.33 0.11 0.94
+    padfill -1.84 [expr {$yLN - 0.775}] -1
+    padfill 1.36 [expr {$yLN + 0.775}] 1
 
     # Sources down to the VSS rail between the latch and logic rows
     set yRail [expr {$yGN + 1.2}]
     hwire metal1 $yRail [expr {-$ringinner - 0.05}] [expr {$ringinner + 0.05}] 0.4
-    foreach x {-1.12 -3.22 -3.98} {
+    foreach x {-1.12 -3.22} {
         mrect metal1 [expr {$x - 0.115}] $yRail [expr {$x + 0.115}] [expr {$yLN - 0.1}]
     }
     # The outer source strip of each latch NMOS steps outward around the
     # bottom gate pad that the kit places on the first finger
-    mrect metal1 -2.42 $yRail -2.15 [expr {$yLN - 0.8}]
-    mrect metal1 -2.42 [expr {$yLN - 0.8}] -1.965 [expr {$yLN - 0.6}]
+    mrect metal1 -2.42 $yRail -2.15 [expr {$yLN - 0.1}]
+    mrect metal1 -2.42 [expr {$yLN - 0.3}] -1.965 [expr {$yLN - 0.1}]
 
-    # ap and an
-    mvia1 -2.78 $yLN
-    mvia1 -1.6 $yLN
-    hwire metal2 $yLN -2.78 -1.6
-    hwire metal2 $yLN 1.6 2.78
-    join2 $yLN -2.78 -2.4
-    join2 $yLN 2.4 2.78
-    via2 -2.4 $yLN
-    via2 2.4 $yLN
-
-    # Cross-coupled gates, point-symmetric as in the PMOS row
-    set yUp [expr {$yLN + 0.6}]
-    set yDown [expr {$yLN - 0.6}]
-    via1 1.6 $yUp
-    hwire metal2 $yUp -1.36 1.6
-    vwire metal2 -1.36 $yUp [expr {$yLN + 1.325}]
-    via1 -1.36 [expr {$yLN + 1.325}] h h
+    # ap and an, each with its cross-coupled gate, point-symmetric as in the
+    # PMOS row: ap runs below the centre line to the right bottom pad, an
+    # above it to the left top pad
+    set yDown [expr {$yLN - 0.25}]
+    set yUp [expr {$yLN + 0.25}]
+    via1 -2.78 $yDown
     via1 -1.6 $yDown
-    hwire metal2 $yDown -1.6 1.84
-    vwire metal2 1.84 [expr {$yLN - 1.325}] $yDown
-    via1 1.84 [expr {$yLN - 1.325}] h h
+    hwire metal2 $yDown -2.78 1.84
+    vwire metal2 1.84 [expr {$yLN - 0.775}] $yDown
+    via1 1.84 [expr {$yLN - 0.775}] h h
+    via2 -2.4 $yDown
+    # Both reset drains take their via below the centre line, clear of the
+    # resets' gate pads, and step up on metal 2 on both sides
+    via1 2.78 $yDown
+    mrect metal2 -2.91 [expr {$yDown - 0.2}] -2.2 [expr {$yUp + 0.2}]
+    via1 1.6 $yUp
+    hwire metal2 $yUp -1.36 2.78
+    vwire metal2 -1.36 $yUp [expr {$yLN + 0.775}]
+    via1 -1.36 [expr {$yLN + 0.775}] h h
+    via2 2.4 $yUp
 
     # xp and xn, switch inputs
-    foreach x {-6.78 -5.365 -4.42} {
+    foreach x {-6.78 -5.365} {
         mvia1 $x $yLN
     }
     hwire metal2 $yLN -6.78 -4.2
     hwire metal2 $yLN 4.2 6.78
-    join2 $yLN -4.42 -4.2
-    join2 $yLN 4.2 4.42
     via2 -4.2 $yLN
     via2 4.2 $yLN
     set yDp10N [expr {$yLN + 0.5}]
@@ -581,11 +580,11 @@ proc comparator::draw {} {
     set ySelN [expr {$yLN + 1.8}]
     set ySelbN [expr {$yLN + 2.3}]
     set yClkbN [expr {$yLN + 2.8}]
-    foreach {x w ytrack} [list -3.0 0.5 $yClkbN -4.2 0.5 $yClkbN -5.6 2 $ySelbN -7.0 0.5 $ySelN] {
+    foreach {x w ytrack} [list -3.0 0.5 $yClkbN -5.6 2 $ySelbN -7.0 0.5 $ySelN] {
         mrect metal1 [expr {$x - 0.085}] [expr {$yLN + $w / 2.0 + 0.275}] [expr {$x + 0.085}] $ytrack
         mvia1 $x $ytrack
     }
-    hwire metal2 $yClkbN -4.2 4.2
+    hwire metal2 $yClkbN -3.0 3.0
     hwire metal2 $ySelbN -5.6 5.6
     hwire metal2 $ySelN -7.0 7.0
     via2 0 $yClkbN
