@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 0 -1350 2 0 {name=l2 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} -40 -1320 0 0 {name=l3 sel=0 lab=gate8}
 N 0 -1290 0 -1260 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -1100 0 0 {name=MT10
-W=1.4
+W=1.7
 L=0.5
 nf=1
 mult=1
@@ -48,7 +48,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -1100 2 0 {name=l4 sel=0 lab=VDDA}
-T {lvt for headroom at 0.6 V and 1.7 V; L 0.5 limits the current at low common mode; W 1.4 holds the offset shift under 0.5 LSB} 55 -1108 0 0 0.2 0.2 {}
+T {lvt for headroom at 0.6 V and 1.7 V; L 0.5 limits the current at low common mode; W 1.7 for 4.2 ns at slow_cold with the offset shift under 0.5 LSB} 55 -1108 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -1130 2 0 {name=l5 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} -40 -1100 0 0 {name=l6 sel=0 lab=gate10}
 N 0 -1070 0 -1000 {}
@@ -73,7 +73,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -260 -940 2 0 {name=l9 sel=0 lab=VDDA}
-T {MI10P: W x L 4.1 um2 for 4.1 mV offset sigma; L 0.17 for headroom and output resistance} -780 -930 0 1 0.2 0.2 {}
+T {MI10P: W x L 4.1 um2 for 4.1 mV offset sigma; L 0.17, because 0.15 raises the offset shift by half} -780 -930 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -640 -940 0 0 {name=MI8P
 W=6
 L=0.15
@@ -113,7 +113,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -260 -820 2 0 {name=l11 sel=0 lab=VDDA}
-T {MS10P, MZ10P: transmission gate, lvt passes both ends of the swing at slow_cold; L 0.18 nmos (0.15 fails its model check at ff)} -780 -810 0 1 0.2 0.2 {}
+T {MS10P, MZ10P: transmission gate, lvt passes both ends of the swing at slow_cold; nmos L 0.18, as 0.15 fails its model check at ff} -780 -810 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -820 0 1 {name=MZ10P
 W=2
 L=0.18
@@ -199,6 +199,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -940 0 0 {name=l22 sel=0 lab=VDDA}
+T {MI10N, MI8N: as MI10P, MI8P} 780 -945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -940 0 1 {name=MI8N
 W=6
 L=0.15
@@ -237,6 +238,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -820 0 0 {name=l24 sel=0 lab=VDDA}
+T {MS10N, MZ10N, MS8N, MZ8N: as the P side} 780 -825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -820 0 0 {name=MZ10N
 W=2
 L=0.18
@@ -306,7 +308,7 @@ N 260 -760 160 -760 {}
 N 160 -760 140 -760 {}
 N 140 -760 140 -710 {}
 C {devices/lab_pin.sym} 620 -760 2 0 {name=l34 sel=0 lab=xn}
-T {Latch and reset} 320 -760 0 0 0.4 0.4 {}
+T {Latch and reset} -800 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -680 0 1 {name=MLPP
 W=8
 L=0.35
@@ -322,6 +324,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -140 -680 0 0 {name=l35 sel=0 lab=VDDA}
+T {as MLPN} -195 -688 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -680 0 0 {name=MLPN
 W=8
 L=0.35
@@ -337,7 +340,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 -680 2 0 {name=l36 sel=0 lab=VDDA}
-T {MLPP, MLPN: lvt engages before the pair leaves saturation at 20 mV; 4 um keeps ap and an light} 195 -688 0 0 0.2 0.2 {}
+T {MLPP, MLPN: lvt engages before the pair leaves saturation at 20 mV; W x L 2.8 um2 holds the offset shift} 195 -688 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -520 0 1 {name=MLNP
 W=2
 L=0.18
@@ -353,6 +356,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -140 -520 0 0 {name=l37 sel=0 lab=VSS}
+T {as MLNN} -195 -528 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -520 0 0 {name=MLNN
 W=2
 L=0.18
@@ -368,7 +372,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 -520 2 0 {name=l38 sel=0 lab=VSS}
-T {MLNP, MLNN: lvt starts regeneration early; 4 um, two fingers} 195 -528 0 0 0.2 0.2 {}
+T {MLNP, MLNN: lvt starts regeneration early; 2 um keeps ap and an light and lowers the offset shift against 4 um} 160 -450 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -140 -490 0 0 {name=l39 sel=0 lab=VSS}
 C {devices/lab_pin.sym} 140 -490 2 0 {name=l40 sel=0 lab=VSS}
 N -140 -650 -140 -620 {}
@@ -413,7 +417,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -520 0 0 {name=l42 sel=0 lab=VSS}
-T {MRAP, MRAN: reset ap and an within the reset half; xp and xn settle near the latch threshold through MLPP and MLPN} 500 -528 0 0 0.2 0.2 {}
+T {MRAP, MRAN: reset ap and an. xp and xn have no reset: they settle near the latch threshold through MLPP and MLPN, which saves charging them in each decision} 160 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -460 -520 0 0 {name=l43 sel=0 lab=clkb}
 C {devices/lab_pin.sym} 460 -520 2 0 {name=l44 sel=0 lab=clkb}
 C {devices/lab_pin.sym} -420 -490 2 0 {name=l45 sel=0 lab=VSS}
@@ -514,7 +518,7 @@ C {devices/lab_pin.sym} 840 -240 0 0 {name=l59 sel=0 lab=an}
 N 940 -240 1040 -240 {}
 C {devices/lab_pin.sym} 1040 -240 2 0 {name=l60 sel=0 lab=setb}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -700 0 0 {name=MQPA
-W=0.84
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -529,7 +533,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -700 2 0 {name=l61 sel=0 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -700 0 0 {name=MQPB
-W=0.84
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -543,9 +547,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1600 -700 2 0 {name=l62 sel=0 lab=VDDA}
-T {MQPA, MQPB: NAND latch, OUTP = NAND(setb, OUTN)} 1655 -708 0 0 0.2 0.2 {}
+T {MQPA, MQPB: NAND latch, OUTP = NAND(setb, OUTN); 1 um, the widest pmos of the logic row} 1655 -708 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -580 0 0 {name=MQPC
-W=0.84
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -559,9 +563,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -580 2 0 {name=l63 sel=0 lab=VSS}
-T {as MQPB} 1515 -588 0 0 0.2 0.2 {}
+T {1.5 um drives the output load} 1515 -588 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -480 0 0 {name=MQPD
-W=0.84
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -575,7 +579,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -480 2 0 {name=l64 sel=0 lab=VSS}
-T {as MQPB} 1515 -488 0 0 0.2 0.2 {}
+T {as MQPC} 1515 -488 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 -730 2 0 {name=l65 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} 1600 -730 2 0 {name=l66 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} 1460 -450 2 0 {name=l67 sel=0 lab=VSS}
@@ -598,7 +602,7 @@ N 1540 -700 1540 -740 {}
 C {devices/lab_pin.sym} 1540 -740 0 0 {name=l70 sel=0 lab=OUTN}
 C {devices/lab_pin.sym} 1420 -480 0 0 {name=l71 sel=0 lab=OUTN}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -300 0 0 {name=MQNA
-W=0.84
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -613,7 +617,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -300 2 0 {name=l72 sel=0 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -300 0 0 {name=MQNB
-W=0.84
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -627,9 +631,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1600 -300 2 0 {name=l73 sel=0 lab=VDDA}
-T {MQNA, MQNB: NAND latch, OUTN = NAND(rstb, OUTP)} 1655 -308 0 0 0.2 0.2 {}
+T {MQNA, MQNB: as MQPA, MQPB} 1655 -308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -180 0 0 {name=MQNC
-W=0.84
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -643,9 +647,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -180 2 0 {name=l74 sel=0 lab=VSS}
-T {as MQNB} 1515 -188 0 0 0.2 0.2 {}
+T {as MQPC} 1515 -188 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -80 0 0 {name=MQND
-W=0.84
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -659,7 +663,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 -80 2 0 {name=l75 sel=0 lab=VSS}
-T {as MQNB} 1515 -88 0 0 0.2 0.2 {}
+T {as MQPC} 1515 -88 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 -330 2 0 {name=l76 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} 1600 -330 2 0 {name=l77 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} 1460 -50 2 0 {name=l78 sel=0 lab=VSS}
@@ -901,7 +905,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -1380 100 2 0 {name=l109 sel=0 lab=VSS}
-T {tail8 gate is a third of the 10-bit one} -1325 92 0 0 0.2 0.2 {}
+T {the 8-bit tail gate is a third of the 10-bit one} -1325 92 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1400 200 0 0 {name=MG8D
 W=1.0
 L=0.15

@@ -319,7 +319,7 @@ proc comparator::draw {} {
     set yLP [expr {$yPbottom + 4.35}]
     set yB [expr {$yLP + 6.1}]
     set yA [expr {$yB + 5.0}]
-    set tailWidth10 1.4
+    set tailWidth10 1.7
     set yT10 [expr {$yA + 3.0 + $tailWidth10 / 2.0}]
     set yGate10 [expr {$yT10 + $tailWidth10 / 2.0 + 0.37}]
     set yR8 [expr {$yGate10 + 3.6}]
@@ -381,7 +381,7 @@ proc comparator::draw {} {
     # ---------------------------------------------------------------------------
     # 8-bit input pair, one row
 
-    pairrow $yR8 {XMI8P_1 XMI8P_2 XMI8N_1 XMI8N_2 XMD8_1 XMD8_2} 1 0.15 A 7.8 7.8
+    pairrow $yR8 {XMI8P_1 XMI8P_2 XMI8N_1 XMI8N_2 XMD8_1 XMD8_2} 1 0.15 A 8.0 8.0
     trunk 0 [expr {$yR8 - 0.9}] $yT8
     shield [expr {$yR8 + 2.75}]
     shield [expr {$yR8 - 2.75}]
@@ -413,15 +413,16 @@ proc comparator::draw {} {
     # fingers with the drain in the middle, so the drains keep the
     # schematic's diffusion area.
 
-    pairrow $yA {XMI10P_1 XMI10P_2 XMI10N_1 XMI10N_2 XMD10_1 XMD10_2} 2 0.17 A 7.0 7.0
-    pairrow $yB {XMI10P_3 XMI10P_4 XMI10N_3 XMI10N_4 XMD10_3 XMD10_4} 2 0.17 B 7.0 7.0
+    pairrow $yA {XMI10P_1 XMI10P_2 XMI10N_1 XMI10N_2 XMD10_1 XMD10_2} 2 0.17 A 7.2 7.2
+    pairrow $yB {XMI10P_3 XMI10P_4 XMI10N_3 XMI10N_4 XMD10_3 XMD10_4} 2 0.17 B 7.2 7.2
     trunk 0 [expr {$yB - 0.9}] [expr {$yT10 - 0.3}]
     shield [expr {$yA + 2.75}]
     shield [expr {$yB - 2.75}]
 
     # Input trunks, and pins on the side edges at the same height
+    # Input trunks at the minimum metal 3 width, to keep the top plates light
     foreach x {-6.2 6.2} {
-        trunk $x [expr {$yB - 2.3}] [expr {$yR8 + 2.3}]
+        vwire metal3 $x [expr {$yB - 2.3}] [expr {$yR8 + 2.3}] 0.3
     }
     set yPin [expr {$yA - 2.5}]
     via2 -6.2 $yPin
@@ -430,10 +431,10 @@ proc comparator::draw {} {
     hwire metal2 $yPin 6.2 $AXIS
 
     # Drain trunks down to the isolation switches
-    foreach x {-7.0 7.0} {
+    foreach x {-7.2 7.2} {
         trunk $x $yLN [expr {$yA + 0.6}]
     }
-    foreach x {-7.8 7.8} {
+    foreach x {-8.0 8.0} {
         trunk $x $yLN [expr {$yR8 + 0.6}]
     }
 
@@ -467,15 +468,15 @@ proc comparator::draw {} {
     # Switch inputs from the pair drains
     set yDp10 [expr {$yLP + 0.6}]
     mvia1 -3.92 $yDp10
-    hwire metal2 $yDp10 -7.0 -3.92
-    hwire metal2 $yDp10 3.92 7.0
-    via2 -7.0 $yDp10
-    via2 7.0 $yDp10
+    hwire metal2 $yDp10 -7.2 -3.92
+    hwire metal2 $yDp10 3.92 7.2
+    via2 -7.2 $yDp10
+    via2 7.2 $yDp10
     mvia1 -5.42 $yLP
-    hwire metal2 $yLP -7.8 -5.42
-    hwire metal2 $yLP 5.42 7.8
-    via2 -7.8 $yLP
-    via2 7.8 $yLP
+    hwire metal2 $yLP -8.0 -5.42
+    hwire metal2 $yLP 5.42 8.0
+    via2 -8.0 $yLP
+    via2 8.0 $yLP
 
     # Cross-coupled gates, point-symmetric: an reaches the left top pads,
     # ap the right bottom pads
@@ -564,15 +565,15 @@ proc comparator::draw {} {
     via2 4.2 $yLN
     set yDp10N [expr {$yLN + 0.5}]
     mvia1 -5.835 $yDp10N
-    hwire metal2 $yDp10N -7.0 -5.835
-    hwire metal2 $yDp10N 5.835 7.0
-    via2 -7.0 $yDp10N
-    via2 7.0 $yDp10N
+    hwire metal2 $yDp10N -7.2 -5.835
+    hwire metal2 $yDp10N 5.835 7.2
+    via2 -7.2 $yDp10N
+    via2 7.2 $yDp10N
     mvia1 -7.22 $yLN
-    hwire metal2 $yLN -7.8 -7.22
-    hwire metal2 $yLN 7.22 7.8
-    via2 -7.8 $yLN
-    via2 7.8 $yLN
+    hwire metal2 $yLN -8.0 -7.22
+    hwire metal2 $yLN 7.22 8.0
+    via2 -8.0 $yLN
+    via2 8.0 $yLN
 
     # Gates up to their tracks: clkb to the resets, sel8b and SEL8 to the switches
     # clkb runs on the top track, clear of the cross-coupling route to the
@@ -606,10 +607,10 @@ proc comparator::draw {} {
         -5.6 XMG10D 1.5 XMG10B 0.84
          4.0 XMG8C 1.0  XMG8A 0.84
          5.6 XMG8D 1.0  XMG8B 0.84
-        -7.2 XMQNC 0.84 XMQNA 0.84
-        -8.8 XMQND 0.84 XMQNB 0.84
-         7.2 XMQPC 0.84 XMQPA 0.84
-         8.8 XMQPD 0.84 XMQPB 0.84
+        -7.2 XMQNC 1.5  XMQNA 1.0
+        -8.8 XMQND 1.5  XMQNB 1.0
+         7.2 XMQPC 1.5  XMQPA 1.0
+         8.8 XMQPD 1.5  XMQPB 1.0
     }
     foreach {x nname nw pname pw} $logic {
         set flip [expr {$x > 0}]
