@@ -7,8 +7,8 @@
 
 .param vdd=1.8 vref=1.2
 .param vcm=0.6 sel=0
-* Each top plate steps by dv and back while the other holds. TOPP sits dv
-* above TOPN, so every decision goes the same way.
+* Each top plate steps by dv and back while the other holds. TOPP sits two
+* steps above TOPN, so every decision goes the same way.
 .param dv=10m
 
 * supplies from 0 V
@@ -43,12 +43,12 @@ xsam samsrc 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
 * evaluation half (decided and latched) or 12 ns into a reset half. Each up
 * step is undone one clock cycle later at the same phase, so leakage and the
 * comparator's own periodic charge cancel in the difference.
-vtopp topp 0 pwl(0 0 20n {vcm+dv/2}
-+ 212n {vcm+dv/2} 212.2n {vcm+dv*1.5} 262n {vcm+dv*1.5} 262.2n {vcm+dv/2}
-+ 337n {vcm+dv/2} 337.2n {vcm+dv*1.5} 387n {vcm+dv*1.5} 387.2n {vcm+dv/2})
-vtopn topn 0 pwl(0 0 20n {vcm-dv/2}
-+ 237n {vcm-dv/2} 237.2n {vcm+dv/2} 287n {vcm+dv/2} 287.2n {vcm-dv/2}
-+ 312n {vcm-dv/2} 312.2n {vcm+dv/2} 362n {vcm+dv/2} 362.2n {vcm-dv/2})
+vtopp topp 0 pwl(0 0 20n {vcm+dv}
++ 212n {vcm+dv} 212.2n {vcm+2*dv} 262n {vcm+2*dv} 262.2n {vcm+dv}
++ 337n {vcm+dv} 337.2n {vcm+2*dv} 387n {vcm+2*dv} 387.2n {vcm+dv})
+vtopn topn 0 pwl(0 0 20n {vcm-dv}
++ 237n {vcm-dv} 237.2n {vcm} 287n {vcm} 287.2n {vcm-dv}
++ 312n {vcm-dv} 312.2n {vcm} 362n {vcm} 362.2n {vcm-dv})
 
 xcore vinp vinn topp topn sample clkc sel8 outp outn vdda 0 scira_core
 
@@ -130,11 +130,16 @@ while run < 4
     let k = k + 1
   end
 
-  * the decisions must hold one way, or the evaluation windows saw a latch in motion
-  let tq = 220n
-  meas tran q find v(outp) at=$&tq
-  if q < half
-    let failures = failures + 1
+  * every decision must go one way, or an evaluation window saw a latch in motion
+  let k = 0
+  while k < 4
+    let tq = 220n + 50n * k
+    let q = 0
+    meas tran q find v(outp) at=$&tq
+    if q < half
+      let failures = failures + 1
+    end
+    let k = k + 1
   end
   let run = run + 1
 end

@@ -250,8 +250,8 @@ proc pairrow {y pieces nf l first dptrunk dntrunk} {
     set yinn [expr {$y - 2.3}]
     mrect metal1 [expr {$topA - 0.1}] [expr {$y + 1.8}] [expr {$topA + 0.1}] $yinp
     mrect metal1 [expr {$bottomB - 0.1}] [expr {$y - 1.8}] [expr {$bottomB + 0.1}] $yinn
-    hwire metal1 $yinp -6.2 6.2
-    hwire metal1 $yinn -6.2 6.2
+    hwire metal1 $yinp -6.2 6.2 0.14
+    hwire metal1 $yinn -6.2 6.2 0.14
     stack -6.2 $yinp h
     stack 6.2 $yinn h
 
@@ -318,7 +318,7 @@ proc comparator::draw {} {
     set yPbottom [expr {$yNtop + 0.2}]
     set yLP [expr {$yPbottom + 4.35}]
     set yB [expr {$yLP + 6.1}]
-    set yA [expr {$yB + 5.0}]
+    set yA [expr {$yB + 5.8}]
     set tailWidth10 1.7
     set yT10 [expr {$yA + 3.0 + $tailWidth10 / 2.0}]
     set yGate10 [expr {$yT10 + $tailWidth10 / 2.0 + 0.37}]
@@ -424,7 +424,10 @@ proc comparator::draw {} {
     foreach x {-6.2 6.2} {
         vwire metal3 $x [expr {$yB - 2.3}] [expr {$yR8 + 2.3}] 0.3
     }
-    set yPin [expr {$yA - 2.5}]
+    set yPin [expr {($yA + $yB) / 2.0}]
+    foreach x {-6.2 6.2} {
+        vwire metal3 $x [expr {$yB + 2.3}] [expr {$yA - 2.3}] 0.4
+    }
     via2 -6.2 $yPin
     via2 6.2 $yPin
     hwire metal2 $yPin -$AXIS -6.2
