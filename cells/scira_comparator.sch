@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 0 -1350 2 0 {name=l2 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} -40 -1320 0 0 {name=l3 sel=0 lab=gate8}
 N 0 -1290 0 -1260 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -1100 0 0 {name=MT10
-W=1.7
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -48,7 +48,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -1100 2 0 {name=l4 sel=0 lab=VDDA}
-T {lvt for headroom at 0.6 V and 1.7 V; L 0.5 limits the current at low common mode; W 1.7 for 4.2 ns at slow_cold with the offset shift under 0.5 LSB} 55 -1108 0 0 0.2 0.2 {}
+T {lvt for headroom at 0.6 V and 1.7 V; L 0.5 limits the current at low common mode; W 1.5 keeps the offset shift under 0.5 LSB} 55 -1108 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -1130 2 0 {name=l5 sel=0 lab=VDDA}
 C {devices/lab_pin.sym} -40 -1100 0 0 {name=l6 sel=0 lab=gate10}
 N 0 -1070 0 -1000 {}

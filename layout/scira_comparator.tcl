@@ -319,7 +319,7 @@ proc comparator::draw {} {
     set yLP [expr {$yPbottom + 4.35}]
     set yB [expr {$yLP + 6.1}]
     set yA [expr {$yB + 5.8}]
-    set tailWidth10 1.7
+    set tailWidth10 1.5
     set yT10 [expr {$yA + 3.0 + $tailWidth10 / 2.0}]
     set yGate10 [expr {$yT10 + $tailWidth10 / 2.0 + 0.37}]
     set yR8 [expr {$yGate10 + 3.6}]
