@@ -196,10 +196,13 @@ proc pairrow {y pieces nf l first dptrunk dntrunk} {
     pair $d1 $d2 pfet_01v8 3 $l $nf -4.25 $y
 
     if {$nf == 2} {
-        # Unflipped two-finger pieces carry their top pad on the right finger
+        # Unflipped two-finger pieces carry their top pad on the right
+        # finger. The kit keeps the finger pitch at 0.48 for any length, so
+        # only the bars' ends over the fingers follow the length.
+        set edge [expr {0.24 + $l / 2.0}]
         foreach x {-4.25 -2.55 -0.85} {
-            polybars $x $y 1.5 -0.325 0.405 0.1 1.985
-            polybars [expr {-$x}] $y 1.5 -0.405 0.325 0.1 1.985
+            polybars $x $y 1.5 -$edge 0.405 0.1 1.985
+            polybars [expr {-$x}] $y 1.5 -0.405 $edge 0.1 1.985
         }
         set tailstrips [list [expr {$xa - 0.48}] [expr {$xa + 0.48}] [expr {$xb - 0.48}] [expr {$xb + 0.48}]]
         set topA [expr {$xa + 0.24}]
@@ -247,8 +250,8 @@ proc pairrow {y pieces nf l first dptrunk dntrunk} {
     set yinn [expr {$y - 2.3}]
     mrect metal1 [expr {$topA - 0.1}] [expr {$y + 1.8}] [expr {$topA + 0.1}] $yinp
     mrect metal1 [expr {$bottomB - 0.1}] [expr {$y - 1.8}] [expr {$bottomB + 0.1}] $yinn
-    hwire metal1 $yinp -6.2 6.2
-    hwire metal1 $yinn -6.2 6.2
+    hwire metal1 $yinp -6.2 6.2 0.14
+    hwire metal1 $yinn -6.2 6.2 0.14
     stack -6.2 $yinp h
     stack 6.2 $yinn h
 
@@ -315,8 +318,8 @@ proc comparator::draw {} {
     set yPbottom [expr {$yNtop + 0.2}]
     set yLP [expr {$yPbottom + 4.35}]
     set yB [expr {$yLP + 6.1}]
-    set yA [expr {$yB + 5.0}]
-    set tailWidth10 1.4
+    set yA [expr {$yB + 5.8}]
+    set tailWidth10 1.5
     set yT10 [expr {$yA + 3.0 + $tailWidth10 / 2.0}]
     set yGate10 [expr {$yT10 + $tailWidth10 / 2.0 + 0.37}]
     set yR8 [expr {$yGate10 + 3.6}]
@@ -378,7 +381,7 @@ proc comparator::draw {} {
     # ---------------------------------------------------------------------------
     # 8-bit input pair, one row
 
-    pairrow $yR8 {XMI8P_1 XMI8P_2 XMI8N_1 XMI8N_2 XMD8_1 XMD8_2} 1 0.15 A 7.8 7.8
+    pairrow $yR8 {XMI8P_1 XMI8P_2 XMI8N_1 XMI8N_2 XMD8_1 XMD8_2} 1 0.15 A 8.0 8.0
     trunk 0 [expr {$yR8 - 0.9}] $yT8
     shield [expr {$yR8 + 2.75}]
     shield [expr {$yR8 - 2.75}]
@@ -410,27 +413,31 @@ proc comparator::draw {} {
     # fingers with the drain in the middle, so the drains keep the
     # schematic's diffusion area.
 
-    pairrow $yA {XMI10P_1 XMI10P_2 XMI10N_1 XMI10N_2 XMD10_1 XMD10_2} 2 0.17 A 7.0 7.0
-    pairrow $yB {XMI10P_3 XMI10P_4 XMI10N_3 XMI10N_4 XMD10_3 XMD10_4} 2 0.17 B 7.0 7.0
+    pairrow $yA {XMI10P_1 XMI10P_2 XMI10N_1 XMI10N_2 XMD10_1 XMD10_2} 2 0.17 A 7.2 7.2
+    pairrow $yB {XMI10P_3 XMI10P_4 XMI10N_3 XMI10N_4 XMD10_3 XMD10_4} 2 0.17 B 7.2 7.2
     trunk 0 [expr {$yB - 0.9}] [expr {$yT10 - 0.3}]
     shield [expr {$yA + 2.75}]
     shield [expr {$yB - 2.75}]
 
     # Input trunks, and pins on the side edges at the same height
+    # Input trunks at the minimum metal 3 width, to keep the top plates light
     foreach x {-6.2 6.2} {
-        trunk $x [expr {$yB - 2.3}] [expr {$yR8 + 2.3}]
+        vwire metal3 $x [expr {$yB - 2.3}] [expr {$yR8 + 2.3}] 0.3
     }
-    set yPin [expr {$yA - 2.5}]
+    set yPin [expr {($yA + $yB) / 2.0}]
+    foreach x {-6.2 6.2} {
+        vwire metal3 $x [expr {$yB + 2.3}] [expr {$yA - 2.3}] 0.4
+    }
     via2 -6.2 $yPin
     via2 6.2 $yPin
     hwire metal2 $yPin -$AXIS -6.2
     hwire metal2 $yPin 6.2 $AXIS
 
     # Drain trunks down to the isolation switches
-    foreach x {-7.0 7.0} {
+    foreach x {-7.2 7.2} {
         trunk $x $yLN [expr {$yA + 0.6}]
     }
-    foreach x {-7.8 7.8} {
+    foreach x {-8.0 8.0} {
         trunk $x $yLN [expr {$yR8 + 0.6}]
     }
 
@@ -464,15 +471,15 @@ proc comparator::draw {} {
     # Switch inputs from the pair drains
     set yDp10 [expr {$yLP + 0.6}]
     mvia1 -3.92 $yDp10
-    hwire metal2 $yDp10 -7.0 -3.92
-    hwire metal2 $yDp10 3.92 7.0
-    via2 -7.0 $yDp10
-    via2 7.0 $yDp10
+    hwire metal2 $yDp10 -7.2 -3.92
+    hwire metal2 $yDp10 3.92 7.2
+    via2 -7.2 $yDp10
+    via2 7.2 $yDp10
     mvia1 -5.42 $yLP
-    hwire metal2 $yLP -7.8 -5.42
-    hwire metal2 $yLP 5.42 7.8
-    via2 -7.8 $yLP
-    via2 7.8 $yLP
+    hwire metal2 $yLP -8.0 -5.42
+    hwire metal2 $yLP 5.42 8.0
+    via2 -8.0 $yLP
+    via2 8.0 $yLP
 
     # Cross-coupled gates, point-symmetric: an reaches the left top pads,
     # ap the right bottom pads
@@ -510,70 +517,66 @@ proc comparator::draw {} {
     # ---------------------------------------------------------------------------
     # Latch NMOS, resets and isolation switches, mirrored about the axis
 
-    pair XMLNP XMLNN nfet_01v8_lvt 2 0.18 2 -1.6 $yLN
+    pair XMLNP XMLNN nfet_01v8_lvt 1 0.18 2 -1.6 $yLN
     pair XMRAP XMRAN nfet_01v8 0.5 0.15 1 -3.0 $yLN {botc 0}
-    pair XMRXP XMRXN nfet_01v8 0.5 0.15 1 -4.2 $yLN {botc 0}
     pair XMZ10P XMZ10N nfet_01v8_lvt 2 0.18 1 -5.6 $yLN {botc 0}
     pair XMZ8P XMZ8N nfet_01v8 0.5 0.15 1 -7.0 $yLN {botc 0}
-    polybars -1.6 $yLN 1.0 -0.33 0.405 0.11 1.44
-    polybars 1.6 $yLN 1.0 -0.405 0.33 0.11 1.44
-    padfill -1.84 [expr {$yLN - 1.275}] -1
-    padfill 1.36 [expr {$yLN + 1.275}] 1
+    polybars -1.6 $yLN 0.5 -0.33 0.405 0.11 0.94
+    polybars 1.6 $yLN 0.5 -0.405 0.33 0.11 0.94
+    padfill -1.84 [expr {$yLN - 0.775}] -1
+    padfill 1.36 [expr {$yLN + 0.775}] 1
 
     # Sources down to the VSS rail between the latch and logic rows
     set yRail [expr {$yGN + 1.2}]
     hwire metal1 $yRail [expr {-$ringinner - 0.05}] [expr {$ringinner + 0.05}] 0.4
-    foreach x {-1.12 -3.22 -3.98} {
+    foreach x {-1.12 -3.22} {
         mrect metal1 [expr {$x - 0.115}] $yRail [expr {$x + 0.115}] [expr {$yLN - 0.1}]
     }
     # The outer source strip of each latch NMOS steps outward around the
     # bottom gate pad that the kit places on the first finger
-    mrect metal1 -2.42 $yRail -2.15 [expr {$yLN - 0.8}]
-    mrect metal1 -2.42 [expr {$yLN - 0.8}] -1.965 [expr {$yLN - 0.6}]
+    mrect metal1 -2.42 $yRail -2.15 [expr {$yLN - 0.1}]
+    mrect metal1 -2.42 [expr {$yLN - 0.3}] -1.965 [expr {$yLN - 0.1}]
 
-    # ap and an
-    mvia1 -2.78 $yLN
-    mvia1 -1.6 $yLN
-    hwire metal2 $yLN -2.78 -1.6
-    hwire metal2 $yLN 1.6 2.78
-    join2 $yLN -2.78 -2.4
-    join2 $yLN 2.4 2.78
-    via2 -2.4 $yLN
-    via2 2.4 $yLN
-
-    # Cross-coupled gates, point-symmetric as in the PMOS row
-    set yUp [expr {$yLN + 0.6}]
-    set yDown [expr {$yLN - 0.6}]
-    via1 1.6 $yUp
-    hwire metal2 $yUp -1.36 1.6
-    vwire metal2 -1.36 $yUp [expr {$yLN + 1.325}]
-    via1 -1.36 [expr {$yLN + 1.325}] h h
+    # ap and an, each with its cross-coupled gate, point-symmetric as in the
+    # PMOS row: ap runs below the centre line to the right bottom pad, an
+    # above it to the left top pad
+    set yDown [expr {$yLN - 0.25}]
+    set yUp [expr {$yLN + 0.25}]
+    via1 -2.78 $yDown
     via1 -1.6 $yDown
-    hwire metal2 $yDown -1.6 1.84
-    vwire metal2 1.84 [expr {$yLN - 1.325}] $yDown
-    via1 1.84 [expr {$yLN - 1.325}] h h
+    hwire metal2 $yDown -2.78 1.84
+    vwire metal2 1.84 [expr {$yLN - 0.775}] $yDown
+    via1 1.84 [expr {$yLN - 0.775}] h h
+    via2 -2.4 $yDown
+    # Both reset drains take their via below the centre line, clear of the
+    # resets' gate pads, and step up on metal 2 on both sides
+    via1 2.78 $yDown
+    mrect metal2 -2.91 [expr {$yDown - 0.2}] -2.2 [expr {$yUp + 0.2}]
+    via1 1.6 $yUp
+    hwire metal2 $yUp -1.36 2.78
+    vwire metal2 -1.36 $yUp [expr {$yLN + 0.775}]
+    via1 -1.36 [expr {$yLN + 0.775}] h h
+    via2 2.4 $yUp
 
     # xp and xn, switch inputs
-    foreach x {-6.78 -5.365 -4.42} {
+    foreach x {-6.78 -5.365} {
         mvia1 $x $yLN
     }
     hwire metal2 $yLN -6.78 -4.2
     hwire metal2 $yLN 4.2 6.78
-    join2 $yLN -4.42 -4.2
-    join2 $yLN 4.2 4.42
     via2 -4.2 $yLN
     via2 4.2 $yLN
     set yDp10N [expr {$yLN + 0.5}]
     mvia1 -5.835 $yDp10N
-    hwire metal2 $yDp10N -7.0 -5.835
-    hwire metal2 $yDp10N 5.835 7.0
-    via2 -7.0 $yDp10N
-    via2 7.0 $yDp10N
+    hwire metal2 $yDp10N -7.2 -5.835
+    hwire metal2 $yDp10N 5.835 7.2
+    via2 -7.2 $yDp10N
+    via2 7.2 $yDp10N
     mvia1 -7.22 $yLN
-    hwire metal2 $yLN -7.8 -7.22
-    hwire metal2 $yLN 7.22 7.8
-    via2 -7.8 $yLN
-    via2 7.8 $yLN
+    hwire metal2 $yLN -8.0 -7.22
+    hwire metal2 $yLN 7.22 8.0
+    via2 -8.0 $yLN
+    via2 8.0 $yLN
 
     # Gates up to their tracks: clkb to the resets, sel8b and SEL8 to the switches
     # clkb runs on the top track, clear of the cross-coupling route to the
@@ -581,11 +584,11 @@ proc comparator::draw {} {
     set ySelN [expr {$yLN + 1.8}]
     set ySelbN [expr {$yLN + 2.3}]
     set yClkbN [expr {$yLN + 2.8}]
-    foreach {x w ytrack} [list -3.0 0.5 $yClkbN -4.2 0.5 $yClkbN -5.6 2 $ySelbN -7.0 0.5 $ySelN] {
+    foreach {x w ytrack} [list -3.0 0.5 $yClkbN -5.6 2 $ySelbN -7.0 0.5 $ySelN] {
         mrect metal1 [expr {$x - 0.085}] [expr {$yLN + $w / 2.0 + 0.275}] [expr {$x + 0.085}] $ytrack
         mvia1 $x $ytrack
     }
-    hwire metal2 $yClkbN -4.2 4.2
+    hwire metal2 $yClkbN -3.0 3.0
     hwire metal2 $ySelbN -5.6 5.6
     hwire metal2 $ySelN -7.0 7.0
     via2 0 $yClkbN
@@ -607,10 +610,10 @@ proc comparator::draw {} {
         -5.6 XMG10D 1.5 XMG10B 0.84
          4.0 XMG8C 1.0  XMG8A 0.84
          5.6 XMG8D 1.0  XMG8B 0.84
-        -7.2 XMQNC 0.84 XMQNA 0.84
-        -8.8 XMQND 0.84 XMQNB 0.84
-         7.2 XMQPC 0.84 XMQPA 0.84
-         8.8 XMQPD 0.84 XMQPB 0.84
+        -7.2 XMQNC 1.5  XMQNA 1.0
+        -8.8 XMQND 1.5  XMQNB 1.0
+         7.2 XMQPC 1.5  XMQPA 1.0
+         8.8 XMQPD 1.5  XMQPB 1.0
     }
     foreach {x nname nw pname pw} $logic {
         set flip [expr {$x > 0}]
