@@ -147,3 +147,25 @@ Design runs with `signoff extract signoff/scira_cdac.toml` and the array bench u
 - Tabs pulled back 0.25 um from the next row's plate cut the MSB's coupling to the other bottom plates from 312 to 261 fF but raised TOP to VSS to 29.0 fF. Dropped. North tabs on metal 2 made the bottom-plate load and the driver settling slightly worse (0.210 against 0.198 LSB at slow_cold). Dropped.
 - With the MSB's rows interleaved one at a time, the driver bench on the extracted array read 0.355 LSB at slow_cold, over the 0.25 LSB row. Fix: the MSB's rows lie side by side in twos, 0.198 LSB.
 - A Tcl procedure named `port` hid Magic's own command. ngspice has no `sum()`, so the bench takes nine times the mean. A deck that never uses `{vdd}` needs a `reason` on its rows.
+
+## Comparator delay margin
+The comparator was redesigned for a 4.2 ns decision at 0.5 mV on the extracted core (30% under the 6 ns row). Attempts, each a design run of the comparator bench under signoff/scira_core.toml on the extracted core at slow_cold and 0.6 V common mode, the worst case, with the offset shift from `signoff sim signoff/scira.toml comparator_offset --corner tt --samples 8`:
+
+| # | Change | Delay (0.6 / 0.3 / 0.02 V) | Result |
+|---|---|---|---|
+| 0 | The design before this work | 5.94 / 3.11 / 2.73 ns | 0.827 and 0.611 pJ per decision at tt |
+| 1 | The reset switches of the pair's drains removed | 4.85 / 2.81 / 2.60 ns | About 1.07 ns of the gain. The shift on the same schematic draws rose by 15% (0.507 against 0.434 LSB). Kept |
+| 1a | As 1, with the latch PMOS halved to 4 um | 4.57 ns | Shift 0.84 LSB on the schematic draws. Dropped |
+| 1b | As 1, with the pair at L = 0.15 um | 4.26 ns | Shift up to 0.71 LSB on the schematic draws. Dropped |
+| 2 | Latch NMOS from 4 to 2 um, output NANDs 1.0 and 1.5 um | 4.59 ns | Shift 0.403 LSB on the schematic draws. Kept |
+| 3 | Tail 1.7 um, drain trunks moved out, input trunks 0.3 um, the 10-bit rows 0.8 um apart, 0.14 um gate lines | 4.11 / 2.41 / 2.25 ns | 0.774 and 0.562 pJ, input capacitance inside its rows, but the extracted offset moved 0.594 LSB across common mode in one of eight samples, over the 0.5 LSB row. Dropped |
+| 4 | As 3 with a 1.5 um tail (final) | 4.41 / 2.57 / 2.39 ns | Shift 0.402 LSB worst in eight extracted samples. The 4.2 ns row is missed and stands in signoff/pending |
+
+- Most of the 1.5 ns comes from the latch: removing the drain resets saved about 1.07 ns, the lighter latch NMOS about 0.2 ns and the tail about 0.2 ns. Without the drain resets the pair's drains rest near 0.6 V instead of 0 V, so the overdrive seen on the top plates depends on the sign of the previous decision by about 20 uV (0.01 LSB).
+- Moving the 8-bit tail's gate trunk inward put 0.2 fF more on TOPN than on TOPP, which gave two wrong 8-bit decisions and four hold errors at slow_cold. The trunks were put back.
+- Removing the drain resets raised the reset-phase input capacitance to 48.34 fF at slow_cold, over the 47.7 fF row. The wider spacing of the 10-bit rows (TOPP to TOPN coupling from 2.19 to about 1.3 fF), thinner gate lines and input trunks won it back.
+- The offset shift depends on the draw set as well as the design: any layout change reorders the devices and so changes the mismatch draws of the eight samples.
+- With the 1.7 um tail a regular-Vt tail decided in 5.82 ns, under 6 ns, so the planted comparator fault no longer failed. With the 1.5 um tail it fails again (6.27 ns).
+- Layout: the kit keeps a 0.48 um finger pitch at any length, so bars sized for a shorter length gave poly width errors; with 1 um latch NMOS fingers a reset drain via shorted an to clkb through a gate pad (moved below the centre line with a metal 2 step); the input pin between the gate-line stacks left metal 3 notches once the rows moved apart (a 0.4 um fill); NAND PMOS at 1.5 um clashed with the logic n-well ring (1.0 um); pfet_01v8_lvt has no model at L = 0.25 um.
+- The first input capacitance deck stepped TOPN up to TOPP's level, so some decisions had no input. The deck now keeps TOPP two steps above and checks every decision.
+- Still open: a tail biased as a current source in place of a switch, or latch NMOS of 1 um in all (0.36 against 0.42 LSB on the schematic draws and 0.12 ns faster), whose layout was not finished.
