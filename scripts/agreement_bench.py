@@ -11,11 +11,11 @@ import adc_post  # noqa: E402
 import bench_deck  # noqa: E402
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+from endpoint import TransferError  # noqa: E402
+from records import RecordError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import run_model  # noqa: E402
-from endpoint import TransferError  # noqa: E402
-from records import RecordError  # noqa: E402
 
 LEVELS = 8
 UNITS = 512

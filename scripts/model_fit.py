@@ -28,7 +28,8 @@ CHARGE_COLUMNS = ["side", "charge_c", "rise_v"]
 HELD_TERMS = ["held_h0_v", "held_h1", "held_h2_per_v", "held_h3_per_v2",
               "held_t0_s", "held_t1_s_per_v", "held_t2_s_per_v2"]
 NAMES = ["temp_c", "vref_v", "c_array_f", "atten_p", "atten_n", "held_cm_v"] + HELD_TERMS + [
-    "held_feed", "dac_weights", "cmp_offset_cm_v", "cmp_offset_10b_v", "cmp_offset_8b_v", "cmp_noise_10b_v", "cmp_noise_8b_v",
+    "held_feed", "dac_weights", "cmp_offset_cm_v", "cmp_offset_10b_v", "cmp_offset_8b_v",
+    "cmp_noise_10b_v", "cmp_noise_8b_v",
     "dac_unit_sigma", "seed"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Capacitance of each bit to the top plate, bits 0 to 8, then the dummy unit,
