@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -25,6 +26,7 @@ CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 ENDC = re.compile(r"^\s*\.endc\b", re.IGNORECASE)
 END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 PROBE = re.compile(r"\b(x\w+)\.(x\w+)\.(\w+)\b", re.IGNORECASE)
+COSIM_IMAGE = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
 
 
 class DeckError(RuntimeError):
@@ -170,6 +172,27 @@ def assemble(deck, header, netlist, params=None, control=None, root=ROOT):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + corner + [".end"]) + "\n"
 
 
+def localise_cosim(text, folder):
+    """Copy each co-simulation image into the run folder and name it there.
+
+    ngspice lowercases a .model line, quoted arguments too, so an absolute
+    path with a capital letter in it would not be found. Returns the text.
+    """
+    count = 0
+
+    def copy(match):
+        nonlocal count
+        image = Path(match.group(2))
+        if not image.is_file():
+            raise DeckError(f"the co-simulation image {image} is missing")
+        local = f"cosim_{count}.vvp"
+        count += 1
+        shutil.copyfile(image, Path(folder) / local)
+        return f"{match.group(1)}./{local}{match.group(3)}"
+
+    return COSIM_IMAGE.sub(copy, text)
+
+
 def run(text, folder, name, log=print):
     """Run one deck in its own folder and return (log text, CPU seconds).
 
@@ -180,7 +203,7 @@ def run(text, folder, name, log=print):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(localise_cosim(text, folder))
     log_path = folder / f"{name}.log"
     log(f"running {name} in {folder}")
     wall = time.monotonic()

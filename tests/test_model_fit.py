@@ -457,3 +457,19 @@ def test_runs_side_by_side_count_their_own_cpu_time(tmp_path):
     print(spent)
     assert spent["busy"] > 0.2
     assert spent["idle"] < spent["busy"] / 4
+
+
+def test_cosim_image_is_copied_beside_the_deck(tmp_path):
+    print("a deck whose co-simulation image lies under a folder with capitals")
+    source = tmp_path / "CI Clone" / "build"
+    source.mkdir(parents=True)
+    (source / "x.vvp").write_text("image")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    text = f'.model d d_cosim simulation="ivlng" sim_args=["{source / "x.vvp"}"] delay=100p\n'
+    local = bench_deck.localise_cosim(text, run_folder)
+    assert local == '.model d d_cosim simulation="ivlng" sim_args=["./cosim_0.vvp"] delay=100p\n'
+    assert (run_folder / "cosim_0.vvp").read_text() == "image"
+    print("a deck whose image is missing")
+    with pytest.raises(bench_deck.DeckError, match="missing"):
+        bench_deck.localise_cosim(text.replace("x.vvp", "y.vvp"), run_folder)
