@@ -169,3 +169,6 @@ The comparator was redesigned for a 4.2 ns decision at 0.5 mV on the extracted c
 - Layout: the kit keeps a 0.48 um finger pitch at any length, so bars sized for a shorter length gave poly width errors; with 1 um latch NMOS fingers a reset drain via shorted an to clkb through a gate pad (moved below the centre line with a metal 2 step); the input pin between the gate-line stacks left metal 3 notches once the rows moved apart (a 0.4 um fill); NAND PMOS at 1.5 um clashed with the logic n-well ring (1.0 um); pfet_01v8_lvt has no model at L = 0.25 um.
 - The first input capacitance deck stepped TOPN up to TOPP's level, so some decisions had no input. The deck now keeps TOPP two steps above and checks every decision.
 - Still open: a tail biased as a current source in place of a switch, or latch NMOS of 1 um in all (0.36 against 0.42 LSB on the schematic draws and 0.12 ns faster), whose layout was not finished.
+
+## Co-simulation image under a path with capitals
+In a clean-clone run of `.ci/run` in a folder whose path held a capital letter, two of the agreement bench's static runs hung with no CPU time for 19 minutes, and their logs read "/tmp/cia/main/build/rtl/scira_ctrl.vvp: Unable to open input file". Cause: ngspice lowercases a .model line, quoted arguments too, so the d_cosim image path that the command benches wrote out in full no longer named the file, and ngspice then waited on a co-simulation that never started. signoff's own decks were not hit, because signoff copies the image beside each deck. Fix: scripts/bench_deck.py copies each co-simulation image into the run folder and names it there.
