@@ -167,14 +167,14 @@ crossing-%: views
 OFFSET_SAMPLES := 200
 OFFSET_AT := --at cm_count=1 --at rounds=2
 OFFSET_JOBS ?= 4
-OFFSET_RUNS := $(BUILD)/signoff/scira.sim.comparator_offset/spec/comparator_offset
+OFFSET_RUNS := $(BUILD)/signoff/scira_core.sim.comparator_offset/spec/comparator_offset
 
-offset-sigma: views
+offset-sigma: core-views
 	@rm -rf $(BUILD)/offset && mkdir -p $(BUILD)/offset/pair_10b $(BUILD)/offset/pair_8b
-	-signoff sim signoff/scira.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	-signoff sim signoff/scira_core.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	  $(OFFSET_AT) > $(BUILD)/offset/pair_10b.log 2>&1
 	for run in $(OFFSET_RUNS)/*sample_*; do cp $$run/run.log $(BUILD)/offset/pair_10b/$${run##*/}.log; done
-	-signoff sim signoff/scira.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+	-signoff sim signoff/scira_core.toml comparator_offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
 	  $(OFFSET_AT) --at sel=1 > $(BUILD)/offset/pair_8b.log 2>&1
 	for run in $(OFFSET_RUNS)/*sample_*; do cp $$run/run.log $(BUILD)/offset/pair_8b/$${run##*/}.log; done
 	python3 scripts/offset_sigma.py --samples $(OFFSET_SAMPLES) \

@@ -147,7 +147,7 @@ The logic takes 25.4 pJ per 10-bit and 15.2 pJ per 8-bit conversion, about 1 pJ 
 The core is 5219 um2. The switches sit on either side of the comparator, the N switch drawn as the mirror image of the P switch. Each input pair of the comparator is common-centroid with dummies, and the latch is mirror-symmetric about the comparator's axis. The curves are drawn by `python3 scripts/datasheet_plots.py SPEC --run NAME` from the spec folder of a sign-off run (here the CI run above); the layout picture by `make pictures`.
 ## Integrating the core
 
-The IP is the SPICE top level cells/scira_adc.spice with its blocks: the drawn core scira_core (both switches and the comparator, built by `make layout` from layout/scira_core.tcl), the arrays cells/scira_cdac.spice, the drivers cells/scira_driver.sch and the routed conversion control from the flow in flow/ (netlist, DEF and GDS under build/flow after `make`). Keep these points in mind when you place it:
+The IP is the SPICE top level cells/scira_adc.spice with its blocks: the drawn core scira_core (both switches and the comparator, built by `make layout` from layout/scira_core.tcl), the drawn array scira_cdac (layout/scira_cdac.tcl, `make cdac-views`), the drawn driver leaf scira_driver (layout/scira_driver.tcl, `make driver-views`) and the routed conversion control from the flow in flow/ (netlist, DEF and GDS under build/flow after `make`). One array cell serves both sides: place the N array as the mirror image of the P array. Each bit's driver is built from unit leaves in parallel (8, 4 and 2 for bits 8, 7 and 6, one for each other bit), as the top level writes them. Keep these points in mind when you place it:
 
 - Drive VINP and VINN from the column buffer or a source of similar impedance. The switches track for 75 ns in 8-bit mode, which leaves about 2 mV of the previous sample with 2 kohm and 1 pF, under a quarter of an 8-bit LSB.
 - Give VREF a low-impedance source (the benches use 10 ohm). The drivers draw their switching charge from it, and its power is counted in the table above.
