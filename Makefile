@@ -47,19 +47,24 @@ $(LAYOUT): layout/scira_core.tcl layout/scira_bootstrap.tcl layout/scira_compara
 
 # Draw the bottom-plate driver leaf in Magic from its Tcl script
 DRIVER_LAYOUT := $(BUILD)/layout/scira_driver.gds
+DRIVER_EXTRACTED := $(BUILD)/layout/scira_driver.pex.spice
 
 .PHONY: driver-views
 
-views: $(DRIVER_LAYOUT)
+views: $(DRIVER_LAYOUT) $(DRIVER_EXTRACTED)
 
-driver-views: $(BUILD)/xschem/scira_driver.spice $(DRIVER_LAYOUT)
+driver-views: $(BUILD)/xschem/scira_driver.spice $(DRIVER_LAYOUT) $(DRIVER_EXTRACTED)
 
 $(DRIVER_LAYOUT): layout/scira_driver.tcl
 	@mkdir -p $(@D)
-	@rm -f $@
+	@rm -f $@ $(DRIVER_EXTRACTED)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/scira_driver.tcl) \
 	  > scira_driver.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of scira_driver is empty, see $(@D)/scira_driver.log"; exit 1; }
+
+# The layout script extracts the driver's netlist in the same run
+$(DRIVER_EXTRACTED): $(DRIVER_LAYOUT)
+	@test -s $@ || { echo "no extracted netlist of scira_driver, see $(@D)/scira_driver.log"; exit 1; }
 
 # What the DAC array's own configuration reads
 cdac-views: $(CDAC_LAYOUT)

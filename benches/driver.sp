@@ -16,15 +16,7 @@ xbd d0 0 0 vdd vdd dmsb sky130_fd_sc_hd__buf_2
 
 * array with its MSB driver and the rest held at VREF
 xdac top b8 vref vref vref vref vref vref vref vref vref 0 scira_cdac
-* eight unit drivers in parallel, as at the MSB
-xdrv0 dmsb b8 vref 0 scira_driver
-xdrv1 dmsb b8 vref 0 scira_driver
-xdrv2 dmsb b8 vref 0 scira_driver
-xdrv3 dmsb b8 vref 0 scira_driver
-xdrv4 dmsb b8 vref 0 scira_driver
-xdrv5 dmsb b8 vref 0 scira_driver
-xdrv6 dmsb b8 vref 0 scira_driver
-xdrv7 dmsb b8 vref 0 scira_driver
+xdrv dmsb b8 vref 0 scira_driver m=8
 ctop top 0 30f
 * top plate tied to mid-scale; the MSB carries half of the array's weight
 rtop top vhalf 100

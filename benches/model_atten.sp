@@ -61,46 +61,24 @@ xap topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 scira_cdac
 xan topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 scira_cdac
 
 * bottom-plate drivers
-xdp8_0 dp8 bp8 vref 0 scira_driver
-xdp8_1 dp8 bp8 vref 0 scira_driver
-xdp8_2 dp8 bp8 vref 0 scira_driver
-xdp8_3 dp8 bp8 vref 0 scira_driver
-xdp8_4 dp8 bp8 vref 0 scira_driver
-xdp8_5 dp8 bp8 vref 0 scira_driver
-xdp8_6 dp8 bp8 vref 0 scira_driver
-xdp8_7 dp8 bp8 vref 0 scira_driver
-xdp7_0 dp7 bp7 vref 0 scira_driver
-xdp7_1 dp7 bp7 vref 0 scira_driver
-xdp7_2 dp7 bp7 vref 0 scira_driver
-xdp7_3 dp7 bp7 vref 0 scira_driver
-xdp6_0 dp6 bp6 vref 0 scira_driver
-xdp6_1 dp6 bp6 vref 0 scira_driver
-xdp5 dp5 bp5 vref 0 scira_driver
-xdp4 dp4 bp4 vref 0 scira_driver
-xdp3 dp3 bp3 vref 0 scira_driver
-xdp2 dp2 bp2 vref 0 scira_driver
-xdp1 dp1 bp1 vref 0 scira_driver
-xdp0 dp0 bp0 vref 0 scira_driver
-xdn8_0 dn8 bn8 vref 0 scira_driver
-xdn8_1 dn8 bn8 vref 0 scira_driver
-xdn8_2 dn8 bn8 vref 0 scira_driver
-xdn8_3 dn8 bn8 vref 0 scira_driver
-xdn8_4 dn8 bn8 vref 0 scira_driver
-xdn8_5 dn8 bn8 vref 0 scira_driver
-xdn8_6 dn8 bn8 vref 0 scira_driver
-xdn8_7 dn8 bn8 vref 0 scira_driver
-xdn7_0 dn7 bn7 vref 0 scira_driver
-xdn7_1 dn7 bn7 vref 0 scira_driver
-xdn7_2 dn7 bn7 vref 0 scira_driver
-xdn7_3 dn7 bn7 vref 0 scira_driver
-xdn6_0 dn6 bn6 vref 0 scira_driver
-xdn6_1 dn6 bn6 vref 0 scira_driver
-xdn5 dn5 bn5 vref 0 scira_driver
-xdn4 dn4 bn4 vref 0 scira_driver
-xdn3 dn3 bn3 vref 0 scira_driver
-xdn2 dn2 bn2 vref 0 scira_driver
-xdn1 dn1 bn1 vref 0 scira_driver
-xdn0 dn0 bn0 vref 0 scira_driver
+xdp8 dp8 bp8 vref 0 scira_driver m=8
+xdp7 dp7 bp7 vref 0 scira_driver m=4
+xdp6 dp6 bp6 vref 0 scira_driver m=2
+xdp5 dp5 bp5 vref 0 scira_driver m=1
+xdp4 dp4 bp4 vref 0 scira_driver m=1
+xdp3 dp3 bp3 vref 0 scira_driver m=1
+xdp2 dp2 bp2 vref 0 scira_driver m=1
+xdp1 dp1 bp1 vref 0 scira_driver m=1
+xdp0 dp0 bp0 vref 0 scira_driver m=1
+xdn8 dn8 bn8 vref 0 scira_driver m=8
+xdn7 dn7 bn7 vref 0 scira_driver m=4
+xdn6 dn6 bn6 vref 0 scira_driver m=2
+xdn5 dn5 bn5 vref 0 scira_driver m=1
+xdn4 dn4 bn4 vref 0 scira_driver m=1
+xdn3 dn3 bn3 vref 0 scira_driver m=1
+xdn2 dn2 bn2 vref 0 scira_driver m=1
+xdn1 dn1 bn1 vref 0 scira_driver m=1
+xdn0 dn0 bn0 vref 0 scira_driver m=1
 
 * driver inputs through kit inverters
 xep8 ep8 0 0 vddd vddd dp8 sky130_fd_sc_hd__inv_1

@@ -10,49 +10,24 @@ xdacp TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 VREF VSS scira_cdac
 xdacn TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREF VSS scira_cdac
 
 * bottom-plate drivers, scaled with the bit weight down to a unit inverter
-* Each weight is written as unit drivers in parallel, not with m, because
-* ngspice drops an instance's m at the kit device calls of the extracted leaf,
-* which carry no m of their own.
-xdrvp8_0 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_1 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_2 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_3 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_4 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_5 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_6 DRVP8 BP8 VREF VSS scira_driver
-xdrvp8_7 DRVP8 BP8 VREF VSS scira_driver
-xdrvp7_0 DRVP7 BP7 VREF VSS scira_driver
-xdrvp7_1 DRVP7 BP7 VREF VSS scira_driver
-xdrvp7_2 DRVP7 BP7 VREF VSS scira_driver
-xdrvp7_3 DRVP7 BP7 VREF VSS scira_driver
-xdrvp6_0 DRVP6 BP6 VREF VSS scira_driver
-xdrvp6_1 DRVP6 BP6 VREF VSS scira_driver
-xdrvp5 DRVP5 BP5 VREF VSS scira_driver
-xdrvp4 DRVP4 BP4 VREF VSS scira_driver
-xdrvp3 DRVP3 BP3 VREF VSS scira_driver
-xdrvp2 DRVP2 BP2 VREF VSS scira_driver
-xdrvp1 DRVP1 BP1 VREF VSS scira_driver
-xdrvp0 DRVP0 BP0 VREF VSS scira_driver
-xdrvn8_0 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_1 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_2 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_3 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_4 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_5 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_6 DRVN8 BN8 VREF VSS scira_driver
-xdrvn8_7 DRVN8 BN8 VREF VSS scira_driver
-xdrvn7_0 DRVN7 BN7 VREF VSS scira_driver
-xdrvn7_1 DRVN7 BN7 VREF VSS scira_driver
-xdrvn7_2 DRVN7 BN7 VREF VSS scira_driver
-xdrvn7_3 DRVN7 BN7 VREF VSS scira_driver
-xdrvn6_0 DRVN6 BN6 VREF VSS scira_driver
-xdrvn6_1 DRVN6 BN6 VREF VSS scira_driver
-xdrvn5 DRVN5 BN5 VREF VSS scira_driver
-xdrvn4 DRVN4 BN4 VREF VSS scira_driver
-xdrvn3 DRVN3 BN3 VREF VSS scira_driver
-xdrvn2 DRVN2 BN2 VREF VSS scira_driver
-xdrvn1 DRVN1 BN1 VREF VSS scira_driver
-xdrvn0 DRVN0 BN0 VREF VSS scira_driver
+xdrvp8 DRVP8 BP8 VREF VSS scira_driver m=8
+xdrvp7 DRVP7 BP7 VREF VSS scira_driver m=4
+xdrvp6 DRVP6 BP6 VREF VSS scira_driver m=2
+xdrvp5 DRVP5 BP5 VREF VSS scira_driver m=1
+xdrvp4 DRVP4 BP4 VREF VSS scira_driver m=1
+xdrvp3 DRVP3 BP3 VREF VSS scira_driver m=1
+xdrvp2 DRVP2 BP2 VREF VSS scira_driver m=1
+xdrvp1 DRVP1 BP1 VREF VSS scira_driver m=1
+xdrvp0 DRVP0 BP0 VREF VSS scira_driver m=1
+xdrvn8 DRVN8 BN8 VREF VSS scira_driver m=8
+xdrvn7 DRVN7 BN7 VREF VSS scira_driver m=4
+xdrvn6 DRVN6 BN6 VREF VSS scira_driver m=2
+xdrvn5 DRVN5 BN5 VREF VSS scira_driver m=1
+xdrvn4 DRVN4 BN4 VREF VSS scira_driver m=1
+xdrvn3 DRVN3 BN3 VREF VSS scira_driver m=1
+xdrvn2 DRVN2 BN2 VREF VSS scira_driver m=1
+xdrvn1 DRVN1 BN1 VREF VSS scira_driver m=1
+xdrvn0 DRVN0 BN0 VREF VSS scira_driver m=1
 
 * equal loads on OUTP and OUTN
 xbop OUTP VSS VSS VDDD VDDD outp_b sky130_fd_sc_hd__buf_2

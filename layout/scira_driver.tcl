@@ -110,4 +110,28 @@ select top cell
 save scira_driver
 gds write scira_driver.gds
 
+# Extract the netlist that the benches simulate, capacitance only
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o scira_driver.pex.spice
+
+# Give every device an m of its own. Each bit's driver is this leaf instanced
+# with m, and ngspice applied that m to the leaf's devices only once their
+# calls carried an m themselves: without it, m = 8 drew the current of m = 1.
+set file [open scira_driver.pex.spice]
+set netlist [read $file]
+close $file
+set file [open scira_driver.pex.spice w]
+foreach line [split [string trimright $netlist] "\n"] {
+    if {[string match {X*} $line]} {
+        append line " m=1"
+    }
+    puts $file $line
+}
+close $file
 quit -noprompt

@@ -136,7 +136,7 @@ A boost capacitor of 5 x 5 um still gave 65 dB of held-sample SFDR at tt on the 
 Design runs of the driver bench with `signoff sim` under signoff/scira_driver.toml, outside CI.
 - The generated devices were moved by their own bounding boxes, so both landed 0.545 um right and 1.82 um high, and Magic's DRC found 13 errors. Fix: each device is placed at the centre of its gate, measured inside the device cell.
 - The PMOS brings its own n-well 0.5 um below its diffusion, 0.24 um from the NMOS diffusion, where 0.34 um is needed. Fix: the PMOS diffusion starts 0.84 um above the NMOS.
-- The extracted driver instanced with m = 8 behaved as one driver: 58.65 LSB at tt against 1.8e-7 LSB on the schematic. Cause: ngspice drops an instance's m at the device calls inside it when no line of the deck carries an m of its own. xschem writes m=1 on every device and the schematic array carries m on its bits, so the schematic runs hid it, but the extracted leaf and array carry none. An operating-point test with the extracted leaf (m = 8 against m = 1) gave the same current. Fix: each weight is written as unit drivers in parallel, in the top level and in every bench. The same static run at tt then took 219 s of wall time against 163 s with m = 8 and the schematic array, side by side on the same busy machine, with the same codes.
+- The extracted driver instanced with m = 8 behaved as one driver: 58.65 LSB at tt against 1.8e-7 LSB on the schematic. Cause: ngspice applied an instance's m to the extracted leaf's devices only once their calls carried an m of their own. xschem writes m=1 on every device, and the schematic array carries m on its bits, so the schematic runs hid it, but signoff's extraction of the leaf writes no m. An operating-point test with the extracted leaf gave the same current for m = 8 and m = 1. First fix: each weight written as unit drivers in parallel. That held the figures, but the static run at tt then took 219 s of wall time against 163 s with m = 8 (side by side on the same busy machine), and a clean-clone CI run took 33.4 minutes, over the 30-minute aim. Fix: the driver's layout script extracts its own netlist from the same layout, capacitance only, gives each device m=1, and both configurations that draw the driver name that netlist with `extracted`, where signoff matches it against the schematic. The MSB settles to 0.00597 LSB at slow_cold with m = 8 on it, as with eight leaves in parallel.
 
 ## Array layout
 Design runs with `signoff extract signoff/scira_cdac.toml` and the array bench under that configuration, at tt unless stated, outside CI.
