@@ -299,8 +299,11 @@ R33 are its findings for this step.
      - The comparator is redesigned and redrawn for at most 4.2 ns at
        every corner and common mode, within 0.8 and 0.4 pJ per decision,
        with no more input capacitance than before.
-     - comparator_delay_margin (4.2 ns) and comparator_cin_10b and
-       comparator_cin_8b in the core's configuration, at every corner.
+     - Open: comparator_delay_margin (4.2 ns) in the core's configuration
+       reads 4.41 ns at slow_cold after four recorded attempts and stands in
+       signoff/pending. Covered: comparator_delay (6 ns) and the four
+       comparator_cin rows at every corner, comparator_offset_shift under
+       mismatch.
    * - R28
      - model_agreement was met at its 1 LSB limit at every corner, one level
        one code apart, and whole codes could not show how close the model
@@ -313,6 +316,8 @@ R33 are its findings for this step.
        the two estimates of the held input, each the code plus the
        top-plate residue after the last decision.
      - Covered: model_agreement_estimate, at most 0.5 LSB at every corner.
+       The model's tests check the feedthrough against a hand-computed
+       conversion.
    * - R29
      - The model's unit mismatch of 0.285% had no source.
      - low

@@ -172,3 +172,12 @@ The comparator was redesigned for a 4.2 ns decision at 0.5 mV on the extracted c
 
 ## Co-simulation image under a path with capitals
 In a clean-clone run of `.ci/run` in a folder whose path held a capital letter, two of the agreement bench's static runs hung with no CPU time for 19 minutes, and their logs read "/tmp/cia/main/build/rtl/scira_ctrl.vvp: Unable to open input file". Cause: ngspice lowercases a .model line, quoted arguments too, so the d_cosim image path that the command benches wrote out in full no longer named the file, and ngspice then waited on a co-simulation that never started. signoff's own decks were not hit, because signoff copies the image beside each deck. Fix: scripts/bench_deck.py copies each co-simulation image into the run folder and names it there.
+
+## CI time with the arrays and drivers drawn
+Drawing the arrays and the driver made every whole-circuit run slower: in a profile of the static run at tt (ngspice's own analysis time, two runs side by side on a lightly loaded machine) 197.5 s against 160.9 s before, with 1706 against 1486 equations and the same number of time points. Each extracted array holds 612 MIM units, the 100 edge dummies among them, and 66 wiring capacitors. Attempts, each a clean-clone run of `.ci/run` in another folder with an empty HOME:
+- Commit bb5bd78, with the drivers written as unit leaves in parallel: 33.4 minutes and 238 CPU minutes. SIGNOFF PASS on scira, scira_cdac and scira_driver, SIGNOFF OPEN on scira_core (comparator_delay_margin).
+- The drivers back to m with the driver's own extraction (Driver layout), and the comparator's offset and noise rows moved to the core's configuration, which starts while the flow runs: commit 04a8b3e, 31.3 minutes and 216 CPU minutes, with the same verdicts. A low-priority 200-sample offset sweep and the comparator crossings ran beside it, so the figure is somewhat pessimistic.
+- KLU in the sampler deck, which also serves the model's held-sample deck: 192 against 187 CPU s at tt in a design run. Dropped.
+- Not tried for lack of time: fewer held samples in the model's characterisation (each of its nine runs takes about 190 CPU s under load), and device bypass in the held-sample and array decks.
+
+A first clean-clone run in a folder whose path held a capital letter hung (see Co-simulation image under a path with capitals) and gave no time.
