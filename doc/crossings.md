@@ -28,6 +28,19 @@ The locked corners pair slow transistors with cold and fast with hot. This recor
 
 Every block works at every crossing and meets its rows there, and the whole circuit converts in both modes from power-up and after the mid-run reset. Two crossings are reachable from the locked corners with a row's `at` (ff_1v7_hot is fast_hot at 1.7 V, ss_1v7_hot is slow_cold at 85 C). None of them is worse than the locked corner that it varies, so no row was given an `at` for them. The passives crossings cannot be reached that way. The comparator's delay at ss_1v7_cold_passives_low equals that at slow_cold (5.94 ns), because the comparator holds no resistor or capacitor of the kit, and both sit 1% under the 6 ns limit.
 
+## Comparator after its redesign
+
+The comparator was redesigned for delay margin after the run above, so its bench was run again at the four crossings with `make crossings CROSSING_BENCHES=comparator` on commit 04a8b3e, with the core, arrays and drivers extracted (logs in build/crossings/). The comparator rows of the table above belong to the earlier design.
+
+| Figure | Limit | ff_1v7_hot | ss_1v7_hot | ss_1v7_cold_passives_low | ff_1v9_hot_passives_high |
+|---|---|---|---|---|---|
+| comparator_delay, 10-bit (ns) | at most 6 | 2.27 | 3.20 | 4.41 | 1.70 |
+| comparator delay, 8-bit (ns) | | 3.93 | 6.03 | 8.91 | 2.93 |
+| comparator_decisions, comparator_hold | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| energy per decision, 10-bit and 8-bit (pJ) | | 0.84, 0.65 | 0.71, 0.51 | 0.62, 0.44 | 1.08, 0.84 |
+
+The comparator decides correctly and holds its decision at every crossing. Its delay at ss_1v7_cold_passives_low equals that at slow_cold (4.41 ns), because it holds no resistor or capacitor of the kit, and the project's 4.2 ns target is missed there as at slow_cold (signoff/pending). No crossing is worse than the locked corner that it varies.
+
 ## Offset sigma
 
 `make offset-sigma` searches the comparator's offset at 0.6 V common mode in fixed-seed mismatch samples at typical, for each input pair, and scripts/offset_sigma.py gives the sample standard deviation. The search takes two rounds of eight levels, which resolves the offset to about 1 mV.
