@@ -43,11 +43,11 @@ The comparator decides correctly and holds its decision at every crossing. Its d
 
 ## Offset sigma
 
-`make offset-sigma` searches the comparator's offset at 0.6 V common mode in fixed-seed mismatch samples at typical, for each input pair, and scripts/offset_sigma.py gives the sample standard deviation. The search takes two rounds of eight levels, which resolves the offset to about 1 mV.
+`make offset-sigma` searches the comparator's offset at 0.6 V common mode in fixed-seed mismatch samples at typical, for each input pair, and scripts/offset_sigma.py gives the sample standard deviation. The search takes two rounds of eight levels, which resolves the offset to about 1 mV. After the comparator's redesign the whole target was run again with today's offset bench, on commit 04a8b3e with the core extracted (`make offset-sigma OFFSET_JOBS=8`, logs in build/offset/).
 
 | Pair | Budget | Samples | Core | Sigma | Mean | Range |
 |---|---|---|---|---|---|---|
-| 10-bit | 5 mV | 200 | extracted | 4.11 mV | -0.30 mV | -13.5 to 10.1 mV |
-| 8-bit | 10 mV | 200 | extracted | 9.50 mV | -1.24 mV | -39.7 to 23.6 mV |
+| 10-bit | 5 mV | 200 | extracted | 4.26 mV | -0.42 mV | -11.6 to 11.0 mV |
+| 8-bit | 10 mV | 200 | extracted | 8.59 mV | -0.61 mV | -24.5 to 19.9 mV |
 
-Both pairs are inside their budgets, the 8-bit pair with 5% to spare. The 10-bit run is `make offset-sigma` on commit 6d54650. Its two `signoff sim` commands exit non-zero, because the offset-shift row needs all four common modes and these runs search one, and make stopped after the first; the Makefile now carries on and lets scripts/offset_sigma.py count the logs. The 8-bit pair was then run with the recipe's second command (`signoff sim signoff/scira.toml comparator_offset --corner tt --samples 200 -j 4 --at cm_count=1 --at rounds=2 --at sel=1`) on commit e085452, whose core and offset bench are those of 6d54650, and both sigmas come from `python3 scripts/offset_sigma.py --samples 200` over the 400 logs.
+Both pairs are inside their budgets. The earlier design gave 4.11 mV and 9.50 mV in the same kind of sweep, on commits 6d54650 and e085452 with the older offset bench.

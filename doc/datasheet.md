@@ -114,7 +114,7 @@ The comparator_cin limits are the figures of the comparator before its redesign,
 
 Five planted faults were applied to copies of the project in the same run, and each failed its row: a regular-Vt tail in the comparator's 10-bit pair (comparator_delay), a boost capacitor drawn at 4 x 4 um in the switch (sndr_10b), a contact left out of the core's layout (LVS), one unit of bit 3 wired to bit 2's bottom plate in the array's layout (LVS) and an 8-bit conversion that ends one bit early in the RTL (logic_bench).
 
-@SIGMATEXT@
+The comparator's offset sigma, from 200 fixed-seed mismatch samples of each pair at tt on the extracted core outside CI (commit 04a8b3e), is 4.26 mV for the 10-bit pair and 8.59 mV for the 8-bit pair (budgets 5 and 10 mV). The crossings of the corners, with the redesigned comparator's own run, are recorded in doc/crossings.md. Every block met every row there, except that the project's 4.2 ns comparator target is missed at ss_1v7_cold_passives_low as at slow_cold.
 
 ## Full scale and gain
 
