@@ -37,7 +37,7 @@ The datasheet, doc/datasheet.md, gives every row of the specification with its r
 | logic_bench, logic_reset, flow_violations | 0 | 0, 0, 0 | |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 5.06, 0.143 ns | |
 
-The comparator was redesigned for delay margin. It now decides in 4.41 ns at slow_cold on the extracted core, against 5.92 ns before, but the project's 4.2 ns target (30% under the 6 ns limit) is missed: a tail strong enough for it moved the offset by more than the 0.5 LSB row allows across common mode. The 8-bit setting takes 0.56 pJ per decision against a 0.4 pJ budget, and the routed logic 25.4 and 15.2 pJ per conversion against 24 and 14 pJ. All three stand in signoff/pending with their best figures; no row of the specification fails because of them.
+The comparator was redesigned for delay margin. It now decides in 4.41 ns at slow_cold on the extracted core, against 5.92 ns before (CI run of commit b85d5d8), but the project's 4.2 ns target (30% under the 6 ns limit) is missed: a tail strong enough for it moved the offset by more than the 0.5 LSB row allows across common mode. The 8-bit setting takes 0.56 pJ per decision against a 0.4 pJ budget, and the routed logic 25.4 and 15.2 pJ per conversion against 24 and 14 pJ. All three stand in signoff/pending with their best figures; no row of the specification fails because of them.
 
 That CI run took 31.3 minutes of wall time and 216 CPU minutes of user time on 8 cores, over the 30-minute aim, while a low-priority offset sweep ran beside it. The drawn arrays and drivers make every whole-circuit run slower, and the whole-circuit benches cost most of the time. The aim stands as a miss in signoff/pending (ci_time), and doc/failures.md (CI time) records what each addition cost and what was cut.
 
