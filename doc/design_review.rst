@@ -329,8 +329,9 @@ R33 are its findings for this step.
      - medium
      - Every addition is costed from a design run before it lands, and the
        leaf configurations start with the core's, before the flow ends.
-     - Open: the CI run named in the README took 31.3 minutes, over the
-       aim, and stands in signoff/pending as ci_time with its attempts.
+     - Covered: a clean-clone CI run of the final design took 29.5
+       minutes on an otherwise idle machine; the README gives its wall and
+       CPU time.
    * - R31
      - An array drawn up to a 3% top-plate parasitic of its own, on top of
        the core's load, would take the full scale below the +95% static

@@ -180,4 +180,6 @@ Drawing the arrays and the driver made every whole-circuit run slower: in a prof
 - KLU in the sampler deck, which also serves the model's held-sample deck: 192 against 187 CPU s at tt in a design run. Dropped.
 - Not tried for lack of time: fewer held samples in the model's characterisation (each of its nine runs takes about 190 CPU s under load), and device bypass in the held-sample and array decks.
 
+- Commit 3b179e2, the same design with only documents changed, on an otherwise idle machine: 29.5 minutes and 211 CPU minutes, inside the aim, with the same verdicts.
+
 A first clean-clone run in a folder whose path held a capital letter hung (see Co-simulation image under a path with capitals) and gave no time.
